@@ -1,4 +1,47 @@
-* probe
 .subckt kh_sampler VIN VH TRACK PD VDD VSS
-XM1 VH TRACK VIN VSS sg13_lv_nmos w=1u l=0.13u
-.ends
+
+* TRACK QUALIFIED BY NOT-PD
+XMI1P TRACKB TRACK VDD VDD sg13_lv_pmos w=0.3u l=0.13u     ; minimum inverter
+XMI1N TRACKB TRACK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMN1PA NORMID TRACKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; NOR(TRACKB, PD): series PMOS at twice width
+XMN1PB TON PD NORMID VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN1NA TON TRACKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMN1NB TON PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* GATE PULL-DOWN DELAY
+* XMTOP must be off before the gate is pulled down, or the pull-down drains CB and drags
+* the bottom plate, VIN and VH below ground. Three inversions give XMXUP about 2 ns.
+XMI2P HOLD1 TON VDD VDD sg13_lv_pmos w=0.3u l=0.13u        ; minimum
+XMI2N HOLD1 TON VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMI3P HOLD2 HOLD1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u      ; slow stage
+XMI3N HOLD2 HOLD1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMI4P HOLD HOLD2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u       ; drives the gate pull-down
+XMI4N HOLD HOLD2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* BOTTOM-PLATE DELAY
+* The bottom plate must let go of VIN only after the switch gate is low, or the boosted
+* gate drags VIN and VH down through XMBIN. Two slow inverters delay it by a few ns.
+XMD1P HOLDD_N HOLD VDD VDD sg13_lv_pmos w=0.15u l=1u       ; slow stage
+XMD1N HOLDD_N HOLD VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMD2P HOLDD HOLDD_N VDD VDD sg13_lv_pmos w=0.15u l=1u      ; slow stage
+XMD2N HOLDD HOLDD_N VSS VSS sg13_lv_nmos w=0.15u l=1u
+
+* BOOST CAPACITOR
+XCB BT BB cap_cmim w=18.2u l=18.2u                          ; 0.5 pF, 25 times the switch gate node
+XMCHG BT G VDD BT sg13_lv_pmos w=0.5u l=0.13u                ; recharges BT to VDD in hold; well on BT, the highest node
+XMBB BB HOLDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; bottom plate to VSS in hold
+
+* GATE DRIVE
+XMTOP G X BT BT sg13_lv_pmos w=1u l=0.13u                    ; BT onto the switch gate while tracking
+XMXUP X TON BT BT sg13_lv_pmos w=0.15u l=0.5u                ; parks X at BT in hold; weak, since it conducts a little with VIN at 0.5 V
+XMXDN X TON BB VSS sg13_lv_nmos w=0.6u l=0.13u               ; X follows BB while tracking, so XMTOP sees VDD at most
+XMBIN BB G VIN VSS sg13_lv_nmos w=0.6u l=0.13u               ; input onto the bottom plate
+XMGC G VDD GK VSS sg13_lv_nmos w=0.5u l=0.13u                ; cascode keeps the pull-down under VDD with G boosted
+XMGD GK HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; gate pull-down in hold
+CWG G VSS 5f                                                 ; gate wire, estimated
+
+* SWITCH AND HOLD CAPACITOR
+XMSW VH G VIN VSS sg13_lv_nmos w=0.8u l=0.13u                ; Ron 1.0 to 1.7 kOhm over the range; narrow for little charge
+XCH VH VSS cap_cmim w=51.6u l=51.6u                          ; 4 pF, kT/C 32 uV at 27 C
+CWH VH VSS 10f                                               ; hold node wire to the OTA, estimated
+.ends kh_sampler

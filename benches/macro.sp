@@ -1,0 +1,49 @@
+kayak_hold macro testbench
+.include ../circuits/kayak_hold.spice
+.include ../build/kayak_ctrl.spice
+
+* SUPPLIES AND REFERENCE
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vdd}
+BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
+
+* CONTROLS
+* PD is released at 5 us with SAMPLE already high and VIN at 0.5 V; the wake window
+* ends at the SAMPLE fall at 35 us, then ten samples follow at 100 kS/s.
+VPD PD 0 PWL(0 {vdd} 5u {vdd} 5.005u 0)
+VCLK CLK 0 PULSE(0 {vdd} 0.137u 5n 5n 0.495u 1u)
+VSAMPLE SAMPLE 0 PWL(
++ 0u 0 4.5u 0 4.505u {vdd} 35u {vdd} 35.005u 0 42.5u 0
++ 42.505u {vdd} 45u {vdd} 45.005u 0 52.5u 0 52.505u {vdd} 55u {vdd}
++ 55.005u 0 62.5u 0 62.505u {vdd} 65u {vdd} 65.005u 0 72.5u 0
++ 72.505u {vdd} 75u {vdd} 75.005u 0 82.5u 0 82.505u {vdd} 85u {vdd}
++ 85.005u 0 92.5u 0 92.505u {vdd} 95u {vdd} 95.005u 0 102.5u 0
++ 102.505u {vdd} 105u {vdd} 105.005u 0 112.5u 0 112.505u {vdd} 115u {vdd}
++ 115.005u 0 122.5u 0 122.505u {vdd} 125u {vdd} 125.005u 0 )
+VTRIM TRIM 0 0
+VTEST TEST 0 0
+
+* INPUT
+* Levels 0.5 0.5 0.1 0.1 0.1 0.3 0.5 0.3 0.1 0.5, each stepped in 0.5 us into the
+* previous hold; the endpoints are read only after repeated samples.
+VSRC VSRC 0 PWL(
++ 0u 0.5 45.5u 0.5 45.505u 0.1 75.5u 0.1 75.505u 0.3 85.5u 0.3
++ 85.505u 0.5 95.5u 0.5 95.505u 0.3 105.5u 0.3 105.505u 0.1 115.5u 0.1
++ 115.505u 0.5 )
+RSRC VSRC VIN 10k
+
+* MACRO AND DAC LOAD
+XDUT VIN VOUT IREF SAMPLE CLK PD TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM
++ TEST TEST READY ZONE1 ZONE0 VDD VDDD 0 kayak_hold
+XDAC VOUT 0 cap_cmim w=36.5u l=36.5u
+CZONE1 ZONE1 0 5f
+CZONE0 ZONE0 0 5f
+
+.control
+save vout ready sample pd vsrc vdd#branch vddd#branch
+tran 10n 135.2u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata macro_waves.txt v(vout) v(ready) v(sample) v(pd) v(vsrc) i(vdd) i(vddd)
+.endc
+.end

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was drawn, and a second reading
+added the cases R1 to R4. Each line gives the failing case, its severity, what the
+design does about it and the test or run that covers it. A covering test marked
+"not built yet" stands in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 1
+     - An inverter on VDD moves its crossing by 0.57 to 0.67 of a supply step, 33 to
+       44 C over 1.08 to 1.32 V, so a cold part at 1.32 V gets the mid bias.
+     - blocking
+     - Inverters sit on the local rail VDET (npn plus NMOS-diode shunt fed by an IZONE
+       copy) with level shifters to VDD; VCTAT lowered to about 0.56 V at 10 C.
+     - ``criteria`` prints ``low_drift_c`` and ``high_drift_c`` at every corner (exists).
+       Macro runs with the live detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C,
+       ff/1.32 V/-40 C and ff/1.08 V/85 C: not built yet.
+   * - 2
+     - A binary NMOS trim cannot reach 27 C and its code offset depends on the corner,
+       leaving up to 8.7 C after a one-point trim.
+     - blocking
+     - Search modes scale the CTAT current by fixed ratios of repeated units, so the
+       code found at 27 C is final; sign-magnitude legs.
+     - ``criteria`` prints the untrimmed error, the code found and the step at every
+       corner and over 20 mismatch samples; a flip at an end code gives no figure (exists).
+   * - 3
+     - Every weak-inversion current source adds 2qI, F = 4, and the zero widens the
+       noise bandwidth: 143 to 161 uV at fast/85 C with Cc = 1.5 pF.
+     - blocking
+     - Cc 2.2 pF, degenerated or strong-inversion sources, zero cancelled,
+       n F B <= 4.5.
+     - ``noise`` in every zone at every corner, with per-device contributions;
+       ``stability`` after the compensation change (exist).
+   * - 4
+     - A running CLK in power-down toggles the reset flip-flops: about 0.8 uA against
+       0.5 uA at fast/1.32 V/85 C.
+     - blocking
+     - CLK is gated by not-PD in the first cell at the controller input.
+     - ``powerdown`` with CLK and SAMPLE running at 85 C on every corner, and the same
+       with both stopped, printed as ``stopped_supply_ua`` (exists).
+   * - 5
+     - Switching a leg's gate onto the shared bias line dips it by 0.1 to 0.2 V and can
+       land in the hold.
+     - major
+     - Leg gates stay on the bias line and legs are steered at their drains by
+       break-before-make pairs; zone applied after a SAMPLE fall or after 16 idle
+       cycles; detector hysteresis of at least 1 C.
+     - ``zone_edges`` (zone step at the worst controller timing at 0 and -40 C): not
+       built yet.
+   * - 6
+     - With readings only at SAMPLE edges, a part kept idle while it cools starts the
+       next burst in the wrong zone.
+     - major
+     - WARM and HOT are read every CLK cycle with an 8-reading debounce and the idle rule.
+     - Controller bench case with SAMPLE low for 1 ms while WARM and HOT change: not
+       built yet.
+   * - 7
+     - Controller power and the hot-to-typical ratio were understated.
+     - minor
+     - Controller budget 0.65 uW; budgets recomputed.
+     - ``macro`` prints ``controller_power_uw`` apart at every corner (exists).
+   * - 8
+     - Strong-inversion folding sinks leave the input pair 0.01 to 0.06 V of VSD at
+       VIN = 0.1 V on fast/85 C.
+     - major
+     - Sinks near moderate inversion (VDsat <= 0.16 V), noise taken in degenerated
+       PMOS sources.
+     - ``noise`` at VIN = 0.1 and 0.5 V (exists). OTA dc sweep printing the pair's VSD
+       minus 4 UT: run once outside CI, not built as a bench yet.
+   * - 9
+     - In power-down legs B and C keep sinking from VDD into their dumps, at least
+       1 uA at 85 C.
+     - blocking
+     - Every ON and DUMP is low in power-down and the IREF diode keeps the line biased.
+     - ``powerdown`` at 85 C on every corner with IREF flowing (exists). The slow
+       macro run's bias-line settling time: not printed yet.
+   * - 10
+     - A zone change started from the synchronised SAMPLE rise lands 0.5 to 1.5 us into
+       the hold with a leg drain floating for a cycle.
+     - major
+     - Applied on the second CLK edge after the synchronised SAMPLE fall;
+       break-before-make by gate delays.
+     - Controller bench stepping the SAMPLE phase in 50 ns steps, and ``zone_edges`` at
+       the worst phase: not built yet.
+   * - 11
+     - A rail that falls with temperature eats the detector slope, landing the low
+       criterion 12 C off.
+     - major
+     - NMOS diode of the shunt in strong inversion, VDET flat within 0.3 mV/K, search
+       ratios from the simulated slope.
+     - ``criteria`` prints dVDET/dT, dCV/dT and the net slope at every corner (exists).
+   * - 12
+     - The inverters' crossing current and long trim legs break the power budget.
+     - major
+     - Long NMOS from series segments trimmed by shorting, the other sign and the
+       hysteresis on PMOS legs.
+     - ``criteria`` prints the zone-core current and the step in C for every code (exists).
+   * - R1
+     - At the skewed sf and fs corners VTn and abs(VTp) move apart, and 13 mV of opposite
+       shift uses up a 15 C trim.
+     - major
+     - The trim range is sized from the untrimmed error found at sf and fs.
+     - ``criteria`` run at sf and fs outside CI, figures in ``doc/failures.rst``.
+       A project row at those corners: not built yet.
+   * - R2
+     - Alternating 0.1 and 0.5 V samples let the endpoint fit absorb incomplete
+       settling (1 % residue reads as zero error).
+     - major
+     - The endpoints are read after repeated samples of the same level, and 0.1, 0.3
+       and 0.5 V are each read after a different level.
+     - ``macro`` sequence 0.5 0.5 0.1 0.1 0.1 0.3 0.5 0.3 0.1 0.5 and
+       ``tests/test_macro_figures.py`` (exist).
+   * - R3
+     - READY rises at 16 us at the slow corner while VOUT settles at 18 us, and the wake
+       row accepts it.
+     - major
+     - The controller waits 8 CLK cycles for the OTA instead of 6.
+     - ``macro`` prints ``ready_unsettled_us``, the time READY is high with VOUT outside
+       0.25 mV, held to zero by a project row (exists).
+   * - R4
+     - A one-way temperature sweep never checks the cooling trip point, which may sit
+       outside 8 C with large hysteresis.
+     - major
+     - The criteria error is the larger of the rising and falling trip errors.
+     - ``criteria`` sweeps up and down (exists).

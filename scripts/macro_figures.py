@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import numpy as np
+
+HOLD_READ_US = 2.5          # SAR reads the held value this long after the SAMPLE fall
+SETTLE_BAND_MV = 0.25       # wake-up band around the value at the end of the wake window
+REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(vdd)", "i(vddd)")
+
+# Input levels of the sampled sequence after the wake window; the endpoints are read
+# only after repeated samples of the same level.
+LEVELS = (0.5, 0.5, 0.1, 0.1, 0.1, 0.3, 0.5, 0.3, 0.1, 0.5)
+ENDPOINT_HIGH = 1
+ENDPOINT_LOW = 4
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise FigureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise FigureError(f"unreadable waveform file {path}: {error}")
+    if data.size == 0 or data.shape[1] != len(header):
+        raise FigureError(f"waveform file {path} has {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    names = [name.lower() for name in header]
+    missing = [name for name in REQUIRED if name not in names]
+    if missing:
+        raise FigureError(f"waveform file {path} lacks {', '.join(missing)}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    result = []
+    for i in idx:
+        frac = (level - signal[i]) / (signal[i + 1] - signal[i])
+        result.append(time[i] + frac * (time[i + 1] - time[i]))
+    return result
+
+
+def value_at(time, signal, when):
+    if when < time[0] or when > time[-1]:
+        raise FigureError(f"time {when * 1e6:.3f} us is outside the waveform")
+    return float(np.interp(when, time, signal))
+
+
+def wake(table, vdd):
+    time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
+    releases = crossings(time, table["v(pd)"], vdd / 2, rising=False)
+    if not releases:
+        raise FigureError("PD is never released")
+    release = releases[0]
+    falls = [t for t in crossings(time, table["v(sample)"], vdd / 2, rising=False) if t > release]
+    if not falls:
+        raise FigureError("SAMPLE never falls after the release, so the wake window has no end")
+    window_end = falls[0]
+    final = value_at(time, vout, window_end)
+    inside = (time > release) & (time <= window_end)
+    outside = inside & (np.abs(vout - final) > SETTLE_BAND_MV * 1e-3)
+    settled = release if not outside.any() else float(time[outside][-1])
+    rises = [t for t in crossings(time, ready, vdd / 2, rising=True) if release < t < window_end]
+    if not rises:
+        raise FigureError("READY does not rise within the wake window")
+    ready_at = rises[0]
+    ready_high = inside & (ready > vdd / 2)
+    early = ready_high & (np.abs(vout - final) > SETTLE_BAND_MV * 1e-3)
+    steps = np.diff(time, prepend=time[0])
+    return {
+        "wake_us": (max(ready_at, settled) - release) * 1e6,
+        "ready_us": (ready_at - release) * 1e6,
+        "settled_us": (settled - release) * 1e6,
+        "ready_unsettled_us": float(np.sum(steps[early])) * 1e6,
+        "window_end_us": window_end * 1e6,
+    }
+
+
+def held_values(table, vdd, window_end):
+    time = table["time"]
+    falls = [t for t in crossings(time, table["v(sample)"], vdd / 2, rising=False) if t >= window_end - 1e-9]
+    if len(falls) < len(LEVELS):
+        raise FigureError(f"{len(falls)} SAMPLE falls after the wake window, {len(LEVELS)} needed")
+    held, inputs = [], []
+    for fall in falls[: len(LEVELS)]:
+        held.append(value_at(time, table["v(vout)"], fall + HOLD_READ_US * 1e-6))
+        inputs.append(value_at(time, table["v(vsrc)"], fall - 1e-9))
+    for level, source in zip(LEVELS, inputs):
+        if abs(level - source) > 1e-3:
+            raise FigureError(f"input was {source:.4f} V where the sequence has {level} V")
+    return np.array(inputs), np.array(held)
+
+
+def endpoint_error(inputs, held):
+    low_in, high_in = inputs[ENDPOINT_LOW], inputs[ENDPOINT_HIGH]
+    if high_in - low_in <= 0:
+        raise FigureError("endpoints are not in order")
+    gain = (held[ENDPOINT_HIGH] - held[ENDPOINT_LOW]) / (high_in - low_in)
+    line = held[ENDPOINT_LOW] + gain * (inputs - low_in)
+    errors = held - line
+    return errors, gain
+
+
+def average(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise FigureError("no samples in the power window")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def figures(table, vdd):
+    result = wake(table, vdd)
+    window_end = result.pop("window_end_us") * 1e-6
+    inputs, held = held_values(table, vdd, window_end)
+    errors, gain = endpoint_error(inputs, held)
+    result["held_error_mv"] = float(np.max(np.abs(errors))) * 1e3
+    result["held_gain"] = gain
+    for index, error in enumerate(errors):
+        result[f"held_error_{index}_mv"] = float(error) * 1e3
+    stop = window_end + len(LEVELS) * 10e-6
+    if stop > table["time"][-1] + 1e-9:
+        raise FigureError("the waveform ends before the last sampling period")
+    analog = -average(table["time"], table["i(vdd)"], window_end, stop) * vdd
+    control = -average(table["time"], table["i(vddd)"], window_end, stop) * vdd
+    result["power_uw"] = (analog + control) * 1e6
+    result["analog_power_uw"] = analog * 1e6
+    result["controller_power_uw"] = control * 1e6
+    return result
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, "macro_waves.txt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise FigureError("SIGNOFF_VDD is not set")
+    for name, value in figures(read_table(path), vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except FigureError as error:
+        print(f"macro_figures: {error}", file=sys.stderr)
+        sys.exit(1)
