@@ -27,7 +27,7 @@ XMD2P HOLDD HOLDD_N VDD VDD sg13_lv_pmos w=0.15u l=1u      ; slow stage
 XMD2N HOLDD HOLDD_N VSS VSS sg13_lv_nmos w=0.15u l=1u
 
 * BOOST CAPACITOR
-XCB BT BB cap_cmim w=18.2u l=18.2u                          ; 0.5 pF, 25 times the switch gate node
+XCB BT BB cap_cmim w=18.2u l=18.2u                          ; 0.5 pF, lifts G to VIN plus 0.85 VDD against the gate-node parasitics
 XMCHG BT G VDD BT sg13_lv_pmos w=0.5u l=0.13u                ; recharges BT to VDD in hold; well on BT, the highest node
 XMBB BB HOLDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u             ; bottom plate to VSS in hold
 
