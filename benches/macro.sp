@@ -9,7 +9,7 @@ BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
 * CONTROLS
 * PD is released at 5 us with SAMPLE already high and VIN at 0.5 V; the wake window
-* ends at the SAMPLE fall at 35 us, then ten samples follow at 100 kS/s.
+* ends at the SAMPLE fall at 35 us, then nine samples follow at 100 kS/s.
 VPD PD 0 PWL(0 {vdd} 5u {vdd} 5.005u 0)
 VCLK CLK 0 PULSE(0 {vdd} 0.137u 5n 5n 0.495u 1u)
 VSAMPLE SAMPLE 0 PWL(
@@ -19,17 +19,17 @@ VSAMPLE SAMPLE 0 PWL(
 + 72.505u {vdd} 75u {vdd} 75.005u 0 82.5u 0 82.505u {vdd} 85u {vdd}
 + 85.005u 0 92.5u 0 92.505u {vdd} 95u {vdd} 95.005u 0 102.5u 0
 + 102.505u {vdd} 105u {vdd} 105.005u 0 112.5u 0 112.505u {vdd} 115u {vdd}
-+ 115.005u 0 122.5u 0 122.505u {vdd} 125u {vdd} 125.005u 0 )
++ 115.005u 0 )
 VTRIM TRIM 0 0
 VTEST TEST 0 0
 
 * INPUT
-* Levels 0.5 0.5 0.1 0.1 0.1 0.3 0.5 0.3 0.1 0.5, each stepped in 0.5 us into the
+* Levels 0.5 0.5 0.1 0.1 0.3 0.5 0.3 0.1 0.5, each stepped in 0.5 us into the
 * previous hold; the endpoints are read only after repeated samples.
 VSRC VSRC 0 PWL(
-+ 0u 0.5 45.5u 0.5 45.505u 0.1 75.5u 0.1 75.505u 0.3 85.5u 0.3
-+ 85.505u 0.5 95.5u 0.5 95.505u 0.3 105.5u 0.3 105.505u 0.1 115.5u 0.1
-+ 115.505u 0.5 )
++ 0u 0.5 45.5u 0.5 45.505u 0.1 65.5u 0.1 65.505u 0.3 75.5u 0.3
++ 75.505u 0.5 85.5u 0.5 85.505u 0.3 95.5u 0.3 95.505u 0.1 105.5u 0.1
++ 105.505u 0.5 )
 RSRC VSRC VIN 10k
 
 * MACRO AND DAC LOAD
@@ -41,7 +41,7 @@ CZONE0 ZONE0 0 5f
 
 .control
 save vout ready sample pd vsrc vdd#branch vddd#branch
-tran 10n 135.2u 0 20n
+tran 10n 125.2u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata macro_waves.txt v(vout) v(ready) v(sample) v(pd) v(vsrc) i(vdd) i(vddd)

@@ -11,9 +11,9 @@ REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(v
 
 # Input levels of the sampled sequence after the wake window; the endpoints are read
 # only after repeated samples of the same level.
-LEVELS = (0.5, 0.5, 0.1, 0.1, 0.1, 0.3, 0.5, 0.3, 0.1, 0.5)
+LEVELS = (0.5, 0.5, 0.1, 0.1, 0.3, 0.5, 0.3, 0.1, 0.5)
 ENDPOINT_HIGH = 1
-ENDPOINT_LOW = 4
+ENDPOINT_LOW = 3
 
 
 class FigureError(Exception):

@@ -13,7 +13,7 @@ STEP = 10e-9
 
 def synthetic(ready_us=18.0, settle_us=16.0, errors=None, droop_after_read=0.0):
     """Waveforms of an ideal macro: PD released at 5 us, wake window to 35 us, then LEVELS."""
-    time = np.arange(0, 140e-6, STEP)
+    time = np.arange(0, 130e-6, STEP)
     pd = np.where(time < 5e-6, VDD, 0.0)
     sample = np.zeros_like(time)
     sample[(time >= 5e-6) & (time < 35e-6)] = VDD
@@ -57,9 +57,9 @@ def test_clean_macro_has_no_held_error():
 
 
 def test_injected_error_is_found_against_the_endpoint_line():
-    result = mf.figures(synthetic(errors={5: 0.3e-3}), VDD)
+    result = mf.figures(synthetic(errors={4: 0.3e-3}), VDD)
     assert result["held_error_mv"] == pytest.approx(0.3, abs=1e-6)
-    assert result["held_error_5_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert result["held_error_4_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_largest_error_wins_in_either_order():

@@ -1,0 +1,49 @@
+.subckt kh_ctat IBIAS VCTAT TEST_LO TEST_HI PD VDD VSS
+
+* POWER-DOWN AND TEST CONTROL
+XPDP PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u        ; long to cut leakage
+XPDN PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XLOP TLB TEST_LO VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLON TLB TEST_LO VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+
+* INPUT DIODE
+XMD1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u ; 4 units, weak inversion, takes IZONE
+XMD2 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
+XMD3 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
+XMD4 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
+XPU IBIAS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; gate line to VDD in power-down
+CWB IBIAS VSS 10f                                      ; gate line wire, estimated
+
+* CTAT UNITS
+* One unit stays on in every mode, the rest are switched at their drains so the gate line load never changes.
+XMU1 VCTAT IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; unit, kept in TEST_HI
+XMU2 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; units dropped in TEST_HI
+XMU3 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU4 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU5 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU6 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU7 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU8 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU9 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU10 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU11 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU12 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u   ; 5 units each, added in TEST_LO
+XMU13 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU14 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU15 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU16 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU17 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU18 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU19 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU20 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU21 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU22 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XSR VCTAT TEST_HI DR VDD sg13_lv_pmos w=0.5u l=0.13u   ; off in TEST_HI
+XSL VCTAT TLB DL VDD sg13_lv_pmos w=0.5u l=0.13u       ; on in TEST_LO
+
+* CTAT DIODE
+* VCTAT is pulled to VSS in power-down. Held at VDD it would leak about 0.5 uA through the inverter gates at 85 C.
+XQ VCTAT VCTAT VSS VSS npn13G2 Nx=8                ; emitter count sets VCTAT near 0.55 V at 10 C
+XPDC VCTAT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; npn at zero bias in power-down
+CWC VCTAT VSS 10f                                      ; VCTAT wire, estimated
+.ends kh_ctat
