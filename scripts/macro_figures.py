@@ -15,6 +15,10 @@ LEVELS = (0.5, 0.5, 0.1, 0.1, 0.3, 0.5, 0.3, 0.1, 0.5)
 ENDPOINT_HIGH = 1
 ENDPOINT_LOW = 3
 
+# The first hold follows the 30 us acquisition of the wake window, not a 2.5 us one,
+# so it is reported on its own and kept out of the held-error figure.
+FIRST_REGULAR = 1
+
 
 class FigureError(Exception):
     pass
@@ -124,7 +128,8 @@ def figures(table, vdd):
     window_end = result.pop("window_end_us") * 1e-6
     inputs, held = held_values(table, vdd, window_end)
     errors, gain = endpoint_error(inputs, held)
-    result["held_error_mv"] = float(np.max(np.abs(errors))) * 1e3
+    result["held_error_mv"] = float(np.max(np.abs(errors[FIRST_REGULAR:]))) * 1e3
+    result["held_error_wake_mv"] = float(errors[0]) * 1e3
     result["held_gain"] = gain
     for index, error in enumerate(errors):
         result[f"held_error_{index}_mv"] = float(error) * 1e3

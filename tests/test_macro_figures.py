@@ -137,3 +137,9 @@ def test_ready_that_never_rises_fails():
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(mf.FigureError):
         mf.figures(table, VDD)
+
+
+def test_hold_after_the_wake_window_is_reported_apart():
+    result = mf.figures(synthetic(errors={0: 0.5e-3, 6: 0.1e-3}), VDD)
+    assert result["held_error_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert result["held_error_wake_mv"] == pytest.approx(0.5, abs=1e-6)

@@ -1,0 +1,155 @@
+Design failures
+===============
+
+Each entry is a failure met in simulation, with its cause and the fix. Figures are
+from the schematic unless an entry says otherwise.
+
+Sampler
+-------
+
+Boosted gate pulled VIN below ground at the hold edge
+   The first sampler held 0.1 V as 0.089 V (11 mV pedestal) at typical. The gate
+   pull-down and the bottom-plate reset fired together while XMTOP still joined the
+   gate to the boost capacitor, so the pull-down drained CB, the bottom plate went to
+   -0.2 V and XMBIN, still on, dragged VIN and VH with it. Fix: XMTOP is turned off by
+   XMXUP before the gate pull-down acts (three inversions of delay), and the bottom
+   plate is released two slow inversions after that. Pedestal now 0.6 to 1.3 mV,
+   nonlinear part 0.02 to 0.08 mV over the three corners.
+
+Gate-driven pull-up of X never turned on
+   A second attempt drove XMXUP from the switch gate G. While XMTOP conducts, G equals
+   BT, so XMXUP saw no gate drive and X followed the bottom plate to -0.3 V
+   (pedestal 18 mV at fast). Fix: XMXUP is driven from TON and kept weak, since it
+   conducts a little with VIN at 0.5 V during tracking.
+
+On-resistance over 2 kOhm with a narrow switch
+   With a 0.5 um switch the on-resistance reached 2.4 kOhm (typical) and 2.95 kOhm
+   (slow) at VIN = 0.5 V, because the boost reaches only VIN plus 0.85 VDD against
+   the gate-node parasitics and the body effect raises the threshold. Fix: 0.8 um,
+   1.0 to 1.7 kOhm at all corners.
+
+Bias
+----
+
+Legs 35 % above their ratio
+   With 1.5 um mirror devices the legs ran 35 % above IREF times their ratio, from
+   DIBL between the 0.24 V diode and the 0.7 V leg drains. Fix: 4 um devices, 15 %
+   high, taken into the OTA's current figures.
+
+Buffer
+------
+
+Falling step did not settle
+   With the mirror in the NMOS sinks and fixed top sources of 0.25 x IB, a 0.5 to
+   0.1 V step was still 70 mV off after 9.9 us (mid zone, 0 C), because the excess
+   tail current at the output-side fold node had no path and the Miller nodes charged
+   at 0.25 x IB. Fix: a slew boost, an NMOS with its gate on X2 and its source on X1
+   that opens when X2 rises and returns the excess through a 1:1 PMOS mirror into the
+   output branch. The falling step now settles to 0.08 mV in 3.2 us there.
+
+Classic folded cascode dropped
+   A top PMOS mirror with fixed sinks above the tail current was tried first. At
+   fast/85 C the output NMOS gate (0.28 V) holds the fold nodes at 0.10 to 0.13 V,
+   so sinks of 2.25 x IB leave saturation, and there is no room to degenerate them
+   for noise. Fix: the slew boost above, which keeps the noise structure.
+
+Stacked slew-boost device not worth it
+   The boost device leaks about 13 nA at fast/85 C. Stacking two devices cut this only
+   to 9 nA, because it is subthreshold current at VGS = 0, and slowed the slow-corner
+   falling step to 4.1 us. Fix: one 2/0.5 um device.
+
+Controller
+----------
+
+Break-before-make gap too short
+   With the kit's shortest delay cell the gap between a leg's OFF and ON edges was
+   0.22 ns. Fix: dlygate4sd3 cells, 0.46 ns at typical.
+
+Duplicated reset inverters
+   Flip-flop mapping left fifteen separate inverters on PD. Fix: an opt pass after
+   dfflibmap, 132 to 115 cells.
+
+Controller leakage over the power-down budget (open)
+   With the controller on VDDD the power-down testbench drew 0.77 uA from VDDD alone at
+   ff/1.32 V/85 C with the clock stopped, against 0.5 uA for the whole macro. The
+   1,138 transistors of 115 kit cells leak about 7 nA a cell there. A header that
+   switches the controller's rail off in power-down, with the registers held in reset
+   for 20 ns after the rail returns and the outputs clamped low while unpowered, cut
+   the controller's share to 28 nA. The macro testbench then stopped with "timestep
+   too small" at the first CLK edge after the rail returned, at every maximum step
+   and edge rate tried, with a 40 um header and with 1 pF on the rail. It ran only
+   with chgtol=1e-16, which took the macro testbench past 30 minutes a corner. The
+   header was taken out again, and the row stays open.
+
+Simulation
+----------
+
+Timestep too small in the controller
+   The gate netlist stopped with "timestep too small" at CLK edges under trapezoidal
+   integration, under gear with reltol 1e-3, and with a 100 ns maximum step. Fix: gear
+   with reltol 1e-4 and a 20 ns maximum step, the settings of every deck.
+   The netlist alone also ran with itl4=100, itl3=20 and chgtol=1e-16, of which
+   chgtol is the one that matters, at nearly twice the run time.
+
+Macro testbench over 10 minutes a corner
+   The macro testbench takes about 18 minutes a corner. The controller's 1,138 PSP
+   transistors dominate: about 170 timepoints a microsecond around the 1 MHz clock
+   edges and 6 Newton iterations a timepoint, with device evaluation 88 % of the
+   time. The sequence was cut from ten to nine samples; the rest stays open.
+
+Zone core
+---------
+
+Output node shorted by a name clash
+   The buffer output and the NOR middle node had the same name, which tied the
+   detector output to VDD, and the operating point failed at every corner. Fix: nodes
+   renamed.
+
+Floating nodes between open trim switches
+   Two switches in series on a trim leg left the node between them floating. Fix: one
+   switch for each leg or segment group, with a decoded gate.
+
+Cross-coupled level shifter stopped the operating point at -40 C
+   The latch fed from the VDET inverters had two stable points near the supply corner,
+   and the operating point did not converge at -40 C. Fix: a first stage run from VDD
+   through one IZONE unit, then a NOR with PD.
+
+CTAT series switch lost its drive
+   A series NMOS switch in the npn path lost gate drive at 1.08 V and -60 C, and VCTAT
+   jumped 150 mV. Fix: switch removed; power-down pulls the gate line to VDD instead.
+
+Power-down leakage through inverter gates
+   VCTAT held at VDD in power-down leaked about 0.46 uA through the inverter gates at
+   ff/85 C, and VDET floated to 0.28 V and let the output stage draw 1.5 uA. Fix: VCTAT
+   and VDET are pulled to VSS in power-down. The core still leaks 92 nA at ff/85 C,
+   not yet traced (open).
+
+Search ratio too small for the simulated slope
+   The net CTAT-minus-crossing slope is -2.3 to -2.7 mV/K at typical, not the
+   -1.6 mV/K of the plan, so a ratio of 2.8 moved the test point only part of the way.
+   Fix: ratios of 6 (66 to 11 units) and 1/11.
+
+Hysteresis snap stops a dc sweep
+   A dc temperature sweep aborted at the hysteresis snap (ff, 44.5 C). Fix: each trip
+   point is read on its own static branch, with the hysteresis legs scaled by alter.
+
+High criterion at slow out of limit (open)
+   After the 27 C trim the high criterion lies 8.13 C from 55 C at ss/1.2 V. The net
+   slope spreads from -1.9 to -3.2 mV/K over the corners, mostly through the crossing
+   voltage's slope (+0.46 to +1.79 mV/K) because the inverter PMOS sits deep in weak
+   inversion and VDET is not flat at ff (-0.70 mV/K), so one fixed search ratio lands
+   the test point at a different temperature at each corner. Next step: move that PMOS
+   toward moderate inversion and re-centre the shunt NMOS for ff.
+
+Trim range runs out at sf and fs (open)
+   At the skewed corners the untrimmed criteria move 14 to 16 C. At sf the high
+   criterion's search ends at code +15 with steps of 2.9 C; at fs neither search flips.
+
+Cold-end convergence at ss (open)
+   dc sweeps at ss stop near -50 C with "trouble with" the CTAT npn, so the slow
+   drift and untrimmed figures are not measured.
+
+Wake-up of the rail at -40 C (open)
+   At ss/-40 C, VCTAT and VDET come within 1 % only 16.6 us after PD falls, against the
+   8 us the controller allows before its first reading, and WARM glitches high 9 us
+   after release.
