@@ -21,15 +21,17 @@ design does about it and the test or run that covers it. A covering test marked
      - blocking
      - Inverters sit on the local rail VDET (npn plus NMOS-diode shunt fed by an IZONE
        copy) with level shifters to VDD; VCTAT lowered to about 0.56 V at 10 C.
-     - ``criteria`` prints ``low_drift_c`` and ``high_drift_c`` at every corner (exists).
-       Macro runs with the live detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C,
-       ff/1.32 V/-40 C and ff/1.08 V/85 C: not built yet.
+     - ``criteria`` prints ``low_drift_c`` and ``high_drift_c`` at every corner (exists;
+       not measured at slow, where the sweep stops near -50 C). Macro runs with the live
+       detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C, ff/1.32 V/-40 C and ff/1.08 V/85 C:
+       not run yet.
    * - 2
      - A binary NMOS trim cannot reach 27 C and its code offset depends on the corner,
        leaving up to 8.7 C after a one-point trim.
      - blocking
-     - Search modes scale the CTAT current by fixed ratios of repeated units, so the
-       code found at 27 C is final; sign-magnitude legs.
+     - Search modes scale the CTAT current by fixed ratios of repeated units (6 and 1/11
+       from the simulated slope), so the code found at 27 C is final; sign-magnitude
+       codes, shorted NMOS segments one way and PMOS legs the other.
      - ``criteria`` prints the untrimmed error, the code found and the step at every
        corner and over 20 mismatch samples; a flip at an end code gives no figure (exists).
    * - 3
@@ -44,9 +46,11 @@ design does about it and the test or run that covers it. A covering test marked
      - A running CLK in power-down toggles the reset flip-flops: about 0.8 uA against
        0.5 uA at fast/1.32 V/85 C.
      - blocking
-     - CLK is gated by not-PD in the first cell at the controller input.
+     - CLK is gated by PD in the first cell at the controller input (an OR that holds
+       the clock high). The clock's share is now small, but the cells' own leakage
+       (0.77 uA at ff/85 C) still breaks the row; see ``doc/failures.rst``.
      - ``powerdown`` with CLK and SAMPLE running at 85 C on every corner, and the same
-       with both stopped, printed as ``stopped_supply_ua`` (exists).
+       with both stopped, printed as ``stopped_supply_ua`` (exists; row open).
    * - 5
      - Switching a leg's gate onto the shared bias line dips it by 0.1 to 0.2 V and can
        land in the hold.
@@ -108,8 +112,10 @@ design does about it and the test or run that covers it. A covering test marked
      - At the skewed sf and fs corners VTn and abs(VTp) move apart, and 13 mV of opposite
        shift uses up a 15 C trim.
      - major
-     - The trim range is sized from the untrimmed error found at sf and fs.
-     - ``criteria`` run at sf and fs outside CI, figures in ``doc/failures.rst``.
+     - The trim range must be sized from the untrimmed error found at sf and fs. Run
+       once outside CI: the untrimmed criteria move 14 to 16 C there and the trim runs
+       out (still open).
+     - ``criteria`` at sf and fs, run outside CI, figures in ``doc/failures.rst``.
        A project row at those corners: not built yet.
    * - R2
      - Alternating 0.1 and 0.5 V samples let the endpoint fit absorb incomplete
@@ -123,7 +129,8 @@ design does about it and the test or run that covers it. A covering test marked
      - READY rises at 16 us at the slow corner while VOUT settles at 18 us, and the wake
        row accepts it.
      - major
-     - The controller waits 8 CLK cycles for the OTA instead of 6.
+     - The controller waits 8 CLK cycles for the OTA instead of 6, so READY rises 18
+       to 19 us after PD falls.
      - ``macro`` prints ``ready_unsettled_us``, the time READY is high with VOUT outside
        0.25 mV, held to zero by a project row (exists).
    * - R4
@@ -131,4 +138,5 @@ design does about it and the test or run that covers it. A covering test marked
        outside 8 C with large hysteresis.
      - major
      - The criteria error is the larger of the rising and falling trip errors.
-     - ``criteria`` sweeps up and down (exists).
+     - ``criteria`` reads both trip points, each on its own static hysteresis branch,
+       because a dc sweep cannot follow the snap (exists).

@@ -91,11 +91,15 @@ Timestep too small in the controller
    The netlist alone also ran with itl4=100, itl3=20 and chgtol=1e-16, of which
    chgtol is the one that matters, at nearly twice the run time.
 
-Macro testbench over 10 minutes a corner
-   The macro testbench takes about 18 minutes a corner. The controller's 1,138 PSP
+Macro testbench over 10 minutes a corner (open)
+   The macro testbench takes about 35 minutes a corner at typical and fast, and over
+   an hour at slow, with the solver settings above. The controller's 1,138 PSP
    transistors dominate: about 170 timepoints a microsecond around the 1 MHz clock
    edges and 6 Newton iterations a timepoint, with device evaluation 88 % of the
-   time. The sequence was cut from ten to nine samples; the rest stays open.
+   time, and chgtol=1e-16 nearly doubles it. The sequence was cut from ten to nine
+   samples. The macro also stopped at a CLK edge with the zone core in place under
+   gmin=1e-15 (typical, 46 us) and under vntol=1e-5 with rshunt=1e12 (typical, 9 us),
+   so those were not kept.
 
 Zone core
 ---------

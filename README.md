@@ -20,7 +20,53 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from the sign-off run
+`signoff run signoff/kayak_hold.toml` of this revision unless a line names another
+run. The macro and power-down figures come from the whole macro with the controller
+as transistor-level kit cells.
+
+| Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
+|---|---|---|---|---|
+| held_error (mV) | < 0.25 | 0.073 | not measured yet | 0.071 |
+| power (uW) | < 10 at typical | 6.11 | not measured yet | 11.97 (stretch < 15) |
+| wake (us) | < 20 | 18.14 | not measured yet | 18.14 |
+| powerdown_current at 85 C (uA) | < 0.5 | 0.144 | no figure (operating point fails) | 0.920 (open) |
+| noise, estimate (uV) | < 150 | 124.7 | 106.4 | 139.6 |
+| phase margin cold / mid / hot (deg) | > 55 | 79.2 / 72.7 / 72.2 | 73.9 / 71.9 / 72.9 | 75.8 / 70.9 / 72.1 |
+| criterion_low after trim (C) | < 8 | 2.64 | 2.62 | 6.12 |
+| criterion_high after trim (C) | < 8 | 1.84 | 8.13 (open) | 2.85 |
+| criterion drift over 1.08 to 1.32 V, low / high (C) | reported | 2.25 / 2.44 | not measured | 2.03 / 2.13 |
+
+The held error excludes the first hold after the 30 us wake-up acquisition, which
+is printed apart as `held_error_wake_mv` (0.135 mV typical, 0.295 mV fast), since
+the row is defined after a 2.5 us acquisition. The controller draws 0.47 uW of the
+typical power and 1.91 uW at fast. Rows still open, and the parts not built yet (the Python model, the
+controller's own bench, reset test and flow, the drawn zone core and the planted
+faults), are listed in `signoff/pending` with their reasons. The design failures met
+so far are in `doc/failures.rst`, and the design review in `doc/design_review.rst`.
+
+## Blocks
+
+| Cell | Contents |
+|---|---|
+| kh_sampler | bootstrapped NMOS switch (0.8/0.13 um) with its clock booster, 0.5 pF boost and 4 pF hold capacitors (cap_cmim) |
+| kh_ota | PMOS-input folded cascode with a slew boost, class-AB output, Cc 2 x 1.1 pF with the zero cancelled, unity-gain follower into 2 pF |
+| kh_bias | IREF diode, legs A (2 x IREF), B (2 x IREF) and C (8 x IREF) steered at their drains, IZONE output (1 x IREF) |
+| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 6 and 1/11) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters) |
+| kayak_ctrl | SystemVerilog controller, 15 flip-flops, synthesised to 115 sg13g2 cells and simulated as transistors |
+
+The OTA bias is 2, 4 or 12 x IREF into the OTA (hot, mid, cold), IREF being the chip's
+reference current, 100 nA at 27 C. The benches model it as
+IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the supply.
+
+## Simulation settings
+
+Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
+controller's gate netlist stops with "timestep too small" at CLK edges without them
+(`doc/failures.rst`). The macro testbench took about 35 minutes at typical and at fast, and over an hour at
+slow, most of it in the controller's 1,138 transistors. The kit computes junction areas and perimeters
+from each device's width where the schematic leaves them at zero, and wire loads are
+explicit capacitors marked as estimates.
 
 ## Running it
 
@@ -28,9 +74,10 @@ Simulate the whole macro at the typical corner and print its figures:
 
     make && signoff sim signoff/kayak_hold.toml macro --corner typical
 
-Run the tests as CI does (build, unit tests, then the whole sign-off):
+Run the tests as CI does (build, unit tests, the pending list, then the whole
+sign-off of every configuration in `signoff/`):
 
-    make test
+    make check
 
 `signoff` is a required tool (the project's sign-off command, installed on the
 machine); it is not part of this repository. Only a run whose last line is
