@@ -20,9 +20,9 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the sign-off run
-`signoff run signoff/kayak_hold.toml` of this revision unless a line names another
-run. The macro and power-down figures come from the whole macro with the controller
+All figures are from the schematic (no block is drawn yet), from one run of
+`signoff run signoff/kayak_hold.toml` on these circuits; its slow macro run had not
+finished when the table was written. The macro and power-down figures come from the whole macro with the controller
 as transistor-level kit cells.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
