@@ -70,7 +70,11 @@ let vnom = v(vdd)
 set vnom = "$&vnom"
 
 * HYSTERESIS BRANCHES
-* Sweeps span -50 to 110 C because the npn model fails to converge near -60 C at the slow corner.
+* Every sweep runs from hot to cold in 0.5 C steps, reaching 2 C past the cold end of the range.
+* Its operating point is solved at the hot end, where it converges at every corner, and each colder
+* point starts from the one before: an operating point solved from nothing at -42 C fails in the
+* CTAT npn13G2 at the slow corner. On a static branch the direction of a sweep does not matter, and
+* the trip is the first fall of the output on the way down.
 * A dc sweep cannot follow the snap at a trip, so each direction is run on its static branch: the
 * hysteresis legs are scaled to nothing for the rising trip (output low, legs off) and moved onto two
 * base units for the falling trip and the searches (output high, legs on).
@@ -168,11 +172,11 @@ alter @n.xzone.xdet.xlop27.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xlop28.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xhip27.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xhip28.nsg13_lv_pmos[mult] = 1e-9
-dc temp -50 110 0.25
+dc temp 110 -42 -0.5
 let lr = 1e9
 let hr = 1e9
-meas dc lr when v(warm)=v(half) rise=1
-meas dc hr when v(hot)=v(half) rise=1
+meas dc lr when v(warm)=v(half) fall=1
+meas dc hr when v(hot)=v(half) fall=1
 set ulr = "$&lr"
 set uhr = "$&hr"
 reset
@@ -184,7 +188,7 @@ alter @n.xzone.xdet.xlop1.nsg13_lv_pmos[mult] = 2
 alter @n.xzone.xdet.xlop2.nsg13_lv_pmos[mult] = 2
 alter @n.xzone.xdet.xhip1.nsg13_lv_pmos[mult] = 2
 alter @n.xzone.xdet.xhip2.nsg13_lv_pmos[mult] = 2
-dc temp 110 -50 -0.25
+dc temp 110 -42 -0.5
 let lf = 1e9
 let hf = 1e9
 meas dc lf when v(warm)=v(half) fall=1
@@ -211,11 +215,11 @@ foreach tag 1 2 3
   alter @n.xzone.xdet.xlop28.nsg13_lv_pmos[mult] = 1e-9
   alter @n.xzone.xdet.xhip27.nsg13_lv_pmos[mult] = 1e-9
   alter @n.xzone.xdet.xhip28.nsg13_lv_pmos[mult] = 1e-9
-  dc temp -50 110 0.25
+  dc temp 110 -42 -0.5
   let lr = 1e9
   let hr = 1e9
-  meas dc lr when v(warm)=v(half) rise=1
-  meas dc hr when v(hot)=v(half) rise=1
+  meas dc lr when v(warm)=v(half) fall=1
+  meas dc hr when v(hot)=v(half) fall=1
   set lr$tag = "$&lr"
   set hr$tag = "$&hr"
   if $tag = 1
@@ -259,7 +263,7 @@ foreach tag 1 2 3
   alter @n.xzone.xdet.xlop2.nsg13_lv_pmos[mult] = 2
   alter @n.xzone.xdet.xhip1.nsg13_lv_pmos[mult] = 2
   alter @n.xzone.xdet.xhip2.nsg13_lv_pmos[mult] = 2
-  dc temp 110 -50 -0.25
+  dc temp 110 -42 -0.5
   let lf = 1e9
   let hf = 1e9
   meas dc lf when v(warm)=v(half) fall=1
@@ -278,7 +282,7 @@ end
 alterparam dsup = 0
 
 * STEP AROUND THE FOUND CODES
-* These sweeps start at -40 C, since their only use is the rising trip near each criterion.
+* These sweeps stop at -40 C, since their only use is the rising trip near each criterion.
 let p = $poslo - 1
 let q = $poshi - 1
 alterparam poslo = $&p
@@ -288,11 +292,11 @@ alter @n.xzone.xdet.xlop27.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xlop28.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xhip27.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xhip28.nsg13_lv_pmos[mult] = 1e-9
-dc temp -40 100 0.25
+dc temp 100 -40 -0.5
 let lr = 1e9
 let hr = 1e9
-meas dc lr when v(warm)=v(half) rise=1
-meas dc hr when v(hot)=v(half) rise=1
+meas dc lr when v(warm)=v(half) fall=1
+meas dc hr when v(hot)=v(half) fall=1
 set lrdn = "$&lr"
 set hrdn = "$&hr"
 let p = $poslo + 1
@@ -304,11 +308,11 @@ alter @n.xzone.xdet.xlop27.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xlop28.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xhip27.nsg13_lv_pmos[mult] = 1e-9
 alter @n.xzone.xdet.xhip28.nsg13_lv_pmos[mult] = 1e-9
-dc temp -40 100 0.25
+dc temp 100 -40 -0.5
 let lr = 1e9
 let hr = 1e9
-meas dc lr when v(warm)=v(half) rise=1
-meas dc hr when v(hot)=v(half) rise=1
+meas dc lr when v(warm)=v(half) fall=1
+meas dc hr when v(hot)=v(half) fall=1
 set lrup = "$&lr"
 set hrup = "$&hr"
 

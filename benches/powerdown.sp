@@ -18,6 +18,11 @@ VTEST TEST 0 0
 VSRC VSRC 0 0.3
 RSRC VSRC VIN 10k
 
+* SOLVER
+* The operating point goes straight to gmin stepping. At ss/1.08 V/85 C a plain Newton start
+* leaves the CTAT npn13G2 at zero bias in a state from which gmin and source stepping both fail.
+.option noopiter
+
 * MACRO AND DAC LOAD
 XDUT VIN VOUT IREF SAMPLE CLK PD TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM
 + TEST TEST READY ZONE1 ZONE0 VDD VDDD 0 kayak_hold

@@ -16,6 +16,8 @@ CWB IBIAS VSS 10f                                      ; gate line wire, estimat
 
 * CTAT UNITS
 * One unit stays on in every mode, the rest are switched at their drains so the gate line load never changes.
+* Nine units in normal mode; TEST_HI keeps one (1/9) and TEST_LO adds 55 (64/9 = 7.1). These ratios put
+* the 27 C search points at the design points across ss, tt and ff (doc/failures.rst).
 XMU1 VCTAT IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; unit, kept in TEST_HI
 XMU2 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; units dropped in TEST_HI
 XMU3 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
@@ -25,8 +27,6 @@ XMU6 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU7 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU8 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU9 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
-XMU10 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
-XMU11 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU12 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u   ; 5 units each, added in TEST_LO
 XMU13 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XMU14 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u

@@ -22,14 +22,14 @@ design does about it and the test or run that covers it. A covering test marked
      - Inverters sit on the local rail VDET (npn plus NMOS-diode shunt fed by an IZONE
        copy) with level shifters to VDD; VCTAT lowered to about 0.56 V at 10 C.
      - ``criteria`` prints ``low_drift_c`` and ``high_drift_c`` at every corner (exists;
-       not measured at slow, where the sweep stops near -50 C). Macro runs with the live
+       2.1 to 2.5 C at the three corners). Macro runs with the live
        detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C, ff/1.32 V/-40 C and ff/1.08 V/85 C:
        not run yet.
    * - 2
      - A binary NMOS trim cannot reach 27 C and its code offset depends on the corner,
        leaving up to 8.7 C after a one-point trim.
      - blocking
-     - Search modes scale the CTAT current by fixed ratios of repeated units (6 and 1/11
+     - Search modes scale the CTAT current by fixed ratios of repeated units (7.1 and 1/9
        from the simulated slope), so the code found at 27 C is final; sign-magnitude
        codes, shorted NMOS segments one way and PMOS legs the other.
      - ``criteria`` prints the untrimmed error, the code found and the step at every
@@ -123,7 +123,7 @@ design does about it and the test or run that covers it. A covering test marked
      - major
      - The endpoints are read after repeated samples of the same level, and 0.1, 0.3
        and 0.5 V are each read after a different level.
-     - ``macro`` sequence 0.5 0.5 0.1 0.1 0.1 0.3 0.5 0.3 0.1 0.5 and
+     - ``macro`` sequence 0.5 0.5 0.1 0.1 0.3 0.5 0.3 0.1 0.5 and
        ``tests/test_macro_figures.py`` (exist).
    * - R3
      - READY rises at 16 us at the slow corner while VOUT settles at 18 us, and the wake

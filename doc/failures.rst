@@ -131,27 +131,69 @@ Power-down leakage through inverter gates
 Search ratio too small for the simulated slope
    The net CTAT-minus-crossing slope is -2.3 to -2.7 mV/K at typical, not the
    -1.6 mV/K of the plan, so a ratio of 2.8 moved the test point only part of the way.
-   Fix: ratios of 6 (66 to 11 units) and 1/11.
+   Fix: ratios of 6 (66 to 11 units) and 1/11, then 7.1 and 1/9 (next entry).
+
+Detector output stage decides on the tail of the inverter's low level (open)
+   Each criterion's output stage is an NMOS under a starved IZONE pull-up, and it
+   switches at 0.04 to 0.25 V of the inverter output over the corners and -40 to 85 C
+   (dc sweep of the stage alone). In the typical high search the inverter output falls
+   from 0.75 to 0.27 V between two codes and then creeps down to 0.05 V over the next
+   twenty, so the search flips where that creeping tail crosses the stage threshold, not
+   at the inverter's crossing. The search is then ill-conditioned: a 1 TOhm shunt on
+   every node (1 pA at 1 V) moved the typical high search by 7 codes, 2.75 to 7.91 C
+   after trim, and two of twenty typical mismatch samples land 9.1 and 9.5 C off.
+   Attempts:
+
+   1. A CMOS gain stage on VDET (0.15/4 um each side) before the level shift. The
+      operating point then failed at all three corners: the stage's current at the trip
+      loads the current-fed rail, and a falling VDET pulls the inverter output further
+      down, a positive loop through the rail. Not kept.
+   2. A diode under the stage NMOS and a two-unit pull-up, which puts the threshold at
+      0.17 to 0.59 V. The criteria came out at 2.25 / 1.25 C (low / high, typical) and
+      5.75 / 6.25 C (slow), with a sharp trip, but at ff the high search found no flip:
+      in TEST_HI at 27 C the inverter output already sits at 0.17 V at code -15, so the
+      true crossing lies outside the trim range there. Not kept until the search ratio
+      and trim range are re-centred with it.
+   3. The 1 TOhm shunt itself, as a convergence aid for the slow mismatch samples. Not
+      kept, since it moves the result.
 
 Hysteresis snap stops a dc sweep
    A dc temperature sweep aborted at the hysteresis snap (ff, 44.5 C). Fix: each trip
    point is read on its own static branch, with the hysteresis legs scaled by alter.
 
-High criterion at slow out of limit (open)
-   After the 27 C trim the high criterion lies 8.13 C from 55 C at ss/1.2 V. The net
-   slope spreads from -1.9 to -3.2 mV/K over the corners, mostly through the crossing
-   voltage's slope (+0.46 to +1.79 mV/K) because the inverter PMOS sits deep in weak
-   inversion and VDET is not flat at ff (-0.70 mV/K), so one fixed search ratio lands
-   the test point at a different temperature at each corner. Next step: move that PMOS
-   toward moderate inversion and re-centre the shunt NMOS for ff.
+High criterion at slow out of limit
+   After the 27 C trim the high criterion lay 8.13 to 8.63 C from 55 C at ss/1.2 V,
+   with the ratios 6 and 1/11. The net slope spreads from -1.9 to -3.2 mV/K over the
+   corners, mostly through the crossing voltage's slope (+0.45 to +1.81 mV/K), because
+   the inverter PMOS sits deep in weak inversion and VDET is not flat at ff
+   (-0.70 mV/K), so one fixed search ratio lands the test point at a different
+   temperature at each corner. The trips sat on the warm side of both design points at
+   ss and tt (high 63.2/60.7 C and 56.8/54.4 C, rise/fall) and only at ff on the cold
+   side. Fix: the CTAT runs on 9 units instead of 11, which makes the ratios 1/9
+   (one unit kept) and 7.1 (64 to 9 units), and moves both search points about 1 to
+   3 C colder. The errors after trim are now low 4.75 / 1.21 / 5.82 C and high
+   5.25 / 2.75 / 3.96 C at slow / typical / fast (`signoff sim ... criteria
+   --samples 0` at each corner, schematic). The slope spread itself is not removed;
+   moving the inverter PMOS toward moderate inversion remains the way to narrow it.
 
 Trim range runs out at sf and fs (open)
    At the skewed corners the untrimmed criteria move 14 to 16 C. At sf the high
    criterion's search ends at code +15 with steps of 2.9 C; at fs neither search flips.
 
-Cold-end convergence at ss (open)
-   dc sweeps at ss stop near -50 C with "trouble with" the CTAT npn, so the slow
-   drift and untrimmed figures are not measured.
+Cold-end convergence at ss
+   dc sweeps at ss stopped near -50 C with "trouble with" the CTAT npn, so the slow
+   drift and untrimmed figures were not measured, and on another machine the
+   untrimmed sweep's operating point at -50 C (then at -45 and -42 C) failed outright,
+   which took the slow criterion rows with it. Fix: every sweep starts at the hot end,
+   where the operating point converges at every corner, and walks down to -42 C in
+   0.5 C steps, each point starting from the one before. On a static branch the
+   direction does not matter.
+
+Power-down operating point at ss/85 C
+   The power-down testbench at ss/1.08 V/85 C gave no figure: the first Newton pass
+   left the CTAT npn13G2 at zero bias in a state from which gmin and source stepping
+   both failed. Fix: the testbench skips that pass (`.option noopiter`) and goes
+   straight to gmin stepping; typical and fast give the same figures as before.
 
 Wake-up of the rail at -40 C (open)
    At ss/-40 C, VCTAT and VDET come within 1 % only 16.6 us after PD falls, against the

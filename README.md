@@ -52,7 +52,7 @@ so far are in `doc/failures.rst`, and the design review in `doc/design_review.rs
 | kh_sampler | bootstrapped NMOS switch (0.8/0.13 um) with its clock booster, 0.5 pF boost and 4 pF hold capacitors (cap_cmim) |
 | kh_ota | PMOS-input folded cascode with a slew boost, class-AB output, Cc 2 x 1.1 pF with the zero cancelled, unity-gain follower into 2 pF |
 | kh_bias | IREF diode, legs A (2 x IREF), B (2 x IREF) and C (8 x IREF) steered at their drains, IZONE output (1 x IREF) |
-| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 6 and 1/11) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters) |
+| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 7.1 and 1/9) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters) |
 | kayak_ctrl | SystemVerilog controller, 15 flip-flops, synthesised to 115 sg13g2 cells and simulated as transistors |
 
 The OTA bias is 2, 4 or 12 x IREF into the OTA (hot, mid, cold), IREF being the chip's
