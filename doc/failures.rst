@@ -92,14 +92,20 @@ Timestep too small in the controller
    chgtol is the one that matters, at nearly twice the run time.
 
 Macro testbench over 10 minutes a corner (open)
-   The macro testbench takes about 35 minutes a corner at typical and fast, and over
-   an hour at slow, with the solver settings above. The controller's 1,138 PSP
-   transistors dominate: about 170 timepoints a microsecond around the 1 MHz clock
-   edges and 6 Newton iterations a timepoint, with device evaluation 88 % of the
-   time, and chgtol=1e-16 nearly doubles it. The sequence was cut from ten to nine
-   samples. The macro also stopped at a CLK edge with the zone core in place under
-   gmin=1e-15 (typical, 46 us) and under vntol=1e-5 with rshunt=1e12 (typical, 9 us),
-   so those were not kept.
+   The macro testbench takes 35 minutes a corner at typical and fast on an idle
+   machine and 48 minutes with seven other runs sharing its eight cores; at slow it
+   had not finished after 100 minutes, its limit (run of 2026-12-22), so the slow-corner
+   macro rows have no figure. The controller's 1,138 PSP transistors dominate: about
+   400 accepted timepoints a microsecond, most of them around the 1 MHz clock edges
+   (120 a microsecond before PD falls, with only the clock gate's input moving, and
+   310 once the controller runs), 6 Newton iterations a timepoint, and device
+   evaluation 88 % of the time; chgtol=1e-16 nearly doubles it. The sequence was cut
+   from ten to nine samples. Solver settings tried for speed, on the first 15 us at
+   typical: KLU in place of the sparse solver saved 4 %; chgtol=1e-15 ran 1.74 times
+   faster there but the full run stopped at 8.1 us with "timestep too small" at node
+   iref; reltol=1e-3 stopped at 7.6 us at the same node. Earlier, gmin=1e-15 (typical,
+   46 us) and vntol=1e-5 with rshunt=1e12 (typical, 9 us) also stopped at a CLK edge.
+   None was kept.
 
 Zone core
 ---------

@@ -20,30 +20,38 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one run of
-`signoff run signoff/kayak_hold.toml` on these circuits; its slow macro run had not
-finished when the table was written. The macro and power-down figures come from the whole macro with the controller
-as transistor-level kit cells.
+All figures are from the schematic (no block is drawn yet). The macro and power-down
+figures come from the whole macro with the controller as transistor-level kit cells.
+Each column comes from `signoff sim signoff/kayak_hold.toml BENCH --corner CORNER
+--samples 0` runs of 2026-12-22 on these circuits (macro, powerdown, noise, stability,
+criteria); the mismatch figures from `--samples 20` at each corner.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error (mV) | < 0.25 | 0.073 | not measured yet | 0.071 |
-| power (uW) | < 10 at typical | 6.11 | not measured yet | 11.97 (stretch < 15) |
-| wake (us) | < 20 | 18.14 | not measured yet | 18.14 |
-| powerdown_current at 85 C (uA) | < 0.5 | 0.144 | no figure (operating point fails) | 0.920 (open) |
+| held_error (mV) | < 0.25 | 0.073 | not measured (open) | 0.071 |
+| power (uW) | < 10 at typical | 6.09 | not measured | 11.94 (stretch < 15) |
+| wake (us) | < 20 | 18.14 | not measured (open) | 18.14 |
+| ready_unsettled_us | 0 | 0 | not measured (open) | 0 |
+| powerdown_current at 85 C (uA) | < 0.5 | 0.144 | 0.017 | 0.920 (open) |
 | noise, estimate (uV) | < 150 | 124.7 | 106.4 | 139.6 |
 | phase margin cold / mid / hot (deg) | > 55 | 79.2 / 72.7 / 72.2 | 73.9 / 71.9 / 72.9 | 75.8 / 70.9 / 72.1 |
-| criterion_low after trim (C) | < 8 | 2.64 | 2.62 | 6.12 |
-| criterion_high after trim (C) | < 8 | 1.84 | 8.13 (open) | 2.85 |
-| criterion drift over 1.08 to 1.32 V, low / high (C) | reported | 2.25 / 2.44 | not measured | 2.03 / 2.13 |
+| criterion_low after trim (C) | < 8 | 1.21 | 4.75 | 5.82 |
+| criterion_high after trim (C) | < 8 | 2.75 | 5.25 | 3.96 |
+| criterion drift over 1.08 to 1.32 V, low / high (C) | reported | 2.47 / 2.44 | 2.50 / 2.50 | 2.12 / 2.11 |
+| criteria with mismatch, 20 samples, low / high (C) | < 8 | 2.23 / 9.45, 20 samples (open) | 5.25 / 7.25 over 12 samples, 8 give no figure (open) | 6.80 / 7.23 over 19 samples, 1 flips at an end code (open) |
 
 The held error excludes the first hold after the 30 us wake-up acquisition, which
 is printed apart as `held_error_wake_mv` (0.135 mV typical, 0.295 mV fast), since
 the row is defined after a 2.5 us acquisition. The controller draws 0.47 uW of the
-typical power and 1.91 uW at fast. Rows still open, and the parts not built yet (the Python model, the
-controller's own bench, reset test and flow, the drawn zone core and the planted
-faults), are listed in `signoff/pending` with their reasons. The design failures met
-so far are in `doc/failures.rst`, and the design review in `doc/design_review.rst`.
+typical power and 1.91 uW at fast. The criteria rows after trim are met at the three
+corners, but the detector's output stage switches on the slow tail of the inverter's
+low level, so the trim search is ill-conditioned: two typical mismatch samples land
+9.1 and 9.5 C off, and a 1 TOhm shunt on every node moves the typical high criterion
+from 2.75 to 7.91 C (`doc/failures.rst`). Rows still open, and the parts not built yet
+(the Python model, the controller's own bench, reset test and flow, the drawn zone core
+and the planted faults), are listed in `signoff/pending` with their reasons. The
+design failures met so far are in `doc/failures.rst`, and the design review in
+`doc/design_review.rst`.
 
 ## Blocks
 
@@ -63,8 +71,12 @@ IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the su
 
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
 controller's gate netlist stops with "timestep too small" at CLK edges without them
-(`doc/failures.rst`). The macro testbench took about 35 minutes at typical and at fast, and over an hour at
-slow, most of it in the controller's 1,138 transistors. The kit computes junction areas and perimeters
+(`doc/failures.rst`). The macro testbench takes 35 to 48 minutes at typical and at
+fast, and does not finish within its 100-minute limit at slow, so the slow-corner macro
+rows have no figure yet; most of the time goes to the controller's 1,138 transistors.
+The power-down testbench adds `noopiter`, without which its operating point fails at
+ss/85 C, and the criteria testbench runs every temperature sweep from the hot end,
+where its operating point converges at every corner. The kit computes junction areas and perimeters
 from each device's width where the schematic leaves them at zero, and wire loads are
 explicit capacitors marked as estimates.
 
