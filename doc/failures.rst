@@ -94,8 +94,9 @@ Timestep too small in the controller
 Macro testbench over 10 minutes a corner (open)
    The macro testbench takes 35 minutes a corner at typical and fast on an idle
    machine and 48 minutes with seven other runs sharing its eight cores; at slow it
-   had not finished after 100 minutes, its limit (run of 2026-12-22), so the slow-corner
-   macro rows have no figure. The controller's 1,138 PSP transistors dominate: about
+   had not finished after 100 minutes, its limit, with the CTAT on 11 units, and with
+   9 units its operating point fails (next entry), so the slow-corner macro rows have
+   no figure. The controller's 1,138 PSP transistors dominate: about
    400 accepted timepoints a microsecond, most of them around the 1 MHz clock edges
    (120 a microsecond before PD falls, with only the clock gate's input moving, and
    310 once the controller runs), 6 Newton iterations a timepoint, and device
@@ -106,6 +107,15 @@ Macro testbench over 10 minutes a corner (open)
    iref; reltol=1e-3 stopped at 7.6 us at the same node. Earlier, gmin=1e-15 (typical,
    46 us) and vntol=1e-5 with rshunt=1e12 (typical, 9 us) also stopped at a CLK edge.
    None was kept.
+
+Macro operating point at ss/-40 C (open)
+   With the CTAT on 9 units the macro testbench at ss/1.08 V/-40 C stops at its first
+   operating point, taken with PD high: gmin stepping, source stepping and the
+   transient fallback all fail with "trouble with" the CTAT npn13G2, which sits at zero
+   bias with VCTAT pulled to VSS. `noopiter`, which cured the power-down testbench at
+   ss/85 C, does not help here. A 1 TOhm shunt on every node lets it converge, but the
+   same shunt moves the trim search (next section), and a full run of all three
+   corners with it was not made, so it was not kept.
 
 Zone core
 ---------

@@ -72,8 +72,9 @@ IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the su
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
 controller's gate netlist stops with "timestep too small" at CLK edges without them
 (`doc/failures.rst`). The macro testbench takes 35 to 48 minutes at typical and at
-fast, and does not finish within its 100-minute limit at slow, so the slow-corner macro
-rows have no figure yet; most of the time goes to the controller's 1,138 transistors.
+fast, most of it in the controller's 1,138 transistors. At slow it gives no figure
+yet: its operating point with PD high fails in the CTAT npn13G2, and an earlier run
+that got past it had not finished within the 100-minute limit.
 The power-down testbench adds `noopiter`, without which its operating point fails at
 ss/85 C, and the criteria testbench runs every temperature sweep from the hot end,
 where its operating point converges at every corner. The kit computes junction areas and perimeters
