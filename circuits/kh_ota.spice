@@ -75,7 +75,7 @@ XRZF ZR B VSS rhigh w=0.5u l=15u
 * branch through XMBD/XMBO; its current into X1 raises the mirror, which caps the boost at the excess.
 XMX BD X2 X1 VSS sg13_lv_nmos w=2u l=0.5u         ; off at X2 = X1; halo VT holds the fast/85 C leak near 2 % of IB
 XMBD BD BD VDD VDD sg13_lv_pmos w=2u l=0.5u
-XMBO Y2 BD VDD VDD sg13_lv_pmos w=2u l=0.5u       ; 1:1, enters below the cascode to keep A lightly loaded
+XMBO Y2 BD VDD VDD sg13_lv_pmos w=4u l=0.5u       ; 1:2, enters below the cascode to keep A lightly loaded
 
 * POWER-DOWN SWITCHES
 XSIB IB PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -28,6 +28,33 @@ On-resistance over 2 kOhm with a narrow switch
    the gate-node parasitics and the body effect raises the threshold. Fix: 0.8 um,
    1.0 to 1.7 kOhm at all corners.
 
+Pedestal followed the acquisition length
+   At fast the hold after the 30 us wake acquisition had a pedestal of 0.76 mV against
+   1.02 mV after 2.5 us acquisitions (``sampler`` testbench, VIN = 0.5 V), because BT
+   leaked about 5 nA while tracking and the boosted gate fell from 1.57 V to 1.33 V.
+   Device currents printed at 10 us into a track named the leaks: XMXUP at VSG = VIN
+   (3.8 nA), the minimum-length XMCHG and gate pull-down at VGS = 0 (1.2 and 0.8 nA) and
+   gate tunnelling in XMSW and XMBIN (0.3 nA). Three attempts did not hold:
+
+   - XMXUP as a thick-oxide device still leaked 3.8 nA at VSG = 0.5 V.
+   - A latch on BT for the pull-up of X flipped too late, so the gate pull-down drained
+     CB through XMTOP and VIN fell to -0.1 V at the hold edge (pedestal 5 to 7 mV).
+   - A stacked thin-oxide gate pull-down left a 0.14 mV shift at fast.
+
+   Fix: XMXUP lifts X to VDD (VSG = 0 while tracking) and a weak device gated by G takes
+   it on to BT, XMCHG and the gate pull-down are thick-oxide devices, and CB is 1 pF, so
+   the remaining tunnelling moves G by 15 mV. The shift is now 0.034 mV at fast, 0.002 mV
+   at typical and under 0.001 mV at slow, held by the project row
+   ``sampler_pedestal_shift`` (0.05 mV).
+
+Floating hold node stopped the operating point at -40 C
+   With the sampler holding at t = 0, nothing but femtoamps of leakage defined VH, and
+   the ``zone_edges`` operating point at tt/-40 C failed ("trouble with node iref")
+   once the gate pull-down became a thick-oxide device. Fix: the testbenches start
+   tracking, and a long thick-oxide device clamps VH to VSS in power-down, which also
+   gives the macro's power-down operating point a defined hold node. A minimum
+   thin-oxide clamp (0.15/2 um) was tried first and leaked 4.5 nA in hold at fast/85 C.
+
 Bias
 ----
 
@@ -52,6 +79,16 @@ Classic folded cascode dropped
    fast/85 C the output NMOS gate (0.28 V) holds the fold nodes at 0.10 to 0.13 V,
    so sinks of 2.25 x IB leave saturation, and there is no room to degenerate them
    for noise. Fix: the slew boost above, which keeps the noise structure.
+
+Falling step unfinished at the hold edge at the slow corner
+   The ``zone_edges`` testbench held 0.1 V after 0.5 V with an error of 0.36 mV in the
+   mid zone at ss/1.08 V/0 C, and 0.53 mV in the cold zone at ss/1.08 V/-40 C. The
+   output was still 12 mV from its final value when the sampler opened, so the input
+   pair was unbalanced and its gate charge, which returns to the hold capacitor as the
+   buffer settles, moved the held value. A mid bias of 5 x IREF instead of 4 fixed the
+   mid case (0.022 mV) but the cold zone still missed at 15 x IREF (0.31 mV). Fix: the
+   slew-boost mirror is 1:2, so the falling output slews on twice the excess, with the
+   bias ratios left at 1:2:6. Both cases now hold within 0.03 mV.
 
 Stacked slew-boost device not worth it
    The boost device leaks about 13 nA at fast/85 C. Stacking two devices cut this only
