@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all test check clean
+.PHONY: all test check clean crossings
 
 all: build/kayak_ctrl.spice
 
@@ -29,6 +29,10 @@ check: test
 	  case "$$config" in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; signoff run "$$config" || status=$$?; \
 	done; exit $$status
+
+# Off-corner crossings, once and outside CI; writes doc/crossings.rst.
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
 	rm -rf build/kayak_ctrl.*
