@@ -7,19 +7,39 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .PHONY: all test check clean
 
-all: build/kayak_ctrl.spice
+CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
+
+all: $(CONTROLLER)
 
 # CONTROLLER
-build/kayak_ctrl.json: rtl/kayak_ctrl.sv scripts/synth_ctrl.tcl
+build/kayak_ctrl.json: rtl/kayak_ctrl.sv rtl/kayak_ctrl_core.sv rtl/kayak_ctrl_rail.v scripts/synth_ctrl.tcl
 	mkdir -p build
 	$(YOSYS) -q -l build/kayak_ctrl.yosys.log -c scripts/synth_ctrl.tcl -- build
 
 # The kit's wire-load model for 635 to 3175 um2 fits the controller's 1,800 um2 of cells.
-build/kayak_ctrl.spice: build/kayak_ctrl.json scripts/ctrl_spice.py
-	$(PYTHON) scripts/ctrl_spice.py $< --kit $(STDCELL)/spice/sg13g2_stdcell.spice --top kayak_ctrl \
-	  --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --wire-load 0_5k -o $@
+# The core sits on the switched rail VDDC behind the hand-drawn header cell kayak_ctrl_rail.
+CTRL_SPICE := $(PYTHON) scripts/ctrl_spice.py build/kayak_ctrl.json --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
+  --top kayak_ctrl --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --wire-load 0_5k \
+  --domain kayak_ctrl_core=VDDC --hand kayak_ctrl_rail=VDDC,VDDD,VSS
 
-test: build/kayak_ctrl.spice
+build/kayak_ctrl.spice: build/kayak_ctrl.json scripts/ctrl_spice.py
+	$(CTRL_SPICE) -o $@
+
+build/kayak_ctrl_edge.spice: build/kayak_ctrl.json scripts/ctrl_spice.py
+	$(CTRL_SPICE) --omit kayak_ctrl_core -o $@
+
+build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.v &: build/kayak_ctrl.json scripts/ctrl_spice.py
+	$(CTRL_SPICE) --cosim kayak_ctrl_core --wrapper build/kayak_ctrl_core_cosim.v -o build/kayak_ctrl_cosim.spice
+
+# VERILATOR MODEL
+# vlnggen names the library after its first Verilog file. ngspice takes every argument
+# starting with a dash as its own, so Verilator gets no options here.
+build/kayak_ctrl_core_cosim.so: build/kayak_ctrl_core_cosim.v rtl/kayak_ctrl_core.sv
+	rm -rf build/kayak_ctrl_core_cosim_obj_dir
+	cd build && ngspice -b vlnggen kayak_ctrl_core_cosim.v ../rtl/kayak_ctrl_core.sv > kayak_ctrl_cosim.vlnggen.log 2>&1
+	test -f $@ || { cat build/kayak_ctrl_cosim.vlnggen.log; exit 1; }
+
+test: $(CONTROLLER)
 	$(PYTHON) -m pytest -q tests
 
 # Whole check as CI runs it: unit tests, then every sign-off configuration.
@@ -31,4 +51,4 @@ check: test
 	done; exit $$status
 
 clean:
-	rm -rf build/kayak_ctrl.*
+	rm -rf build/kayak_ctrl*

@@ -1,6 +1,7 @@
 kayak_hold power-down testbench
 .include ../circuits/kayak_hold.spice
 .include ../build/kayak_ctrl.spice
+.include ../circuits/kayak_ctrl_rail.spice
 
 * SUPPLIES AND REFERENCE
 VDD VDD 0 {vdd}

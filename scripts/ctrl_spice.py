@@ -7,6 +7,8 @@ from pathlib import Path
 
 SUPPLIES = {"VDD": "VDDD", "VSS": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDDD"}
+COSIM_INPUT = "kayak_ctrl_core_in"     # bridge models written into the d_cosim subcircuit
+COSIM_OUTPUT = "kayak_ctrl_core_out"
 
 
 class NetlistError(Exception):
@@ -55,25 +57,30 @@ def read_kit(path):
 
 def port_bits(module):
     """Top pins in declaration order, buses most significant bit first."""
-    pins = []
+    return [(label, bit) for label, _, _, bit in port_slots(module)]
+
+
+def port_slots(module):
+    """(pin label, port, bit index, net bit) of every port bit, buses most significant first."""
+    slots = []
     for port, info in module["ports"].items():
         bits = info["bits"]
         if len(bits) == 1:
-            pins.append((port, bits[0]))
+            slots.append((port, port, 0, bits[0]))
         else:
             for index in reversed(range(len(bits))):
-                pins.append((f"{port}{index}", bits[index]))
-    return pins
+                slots.append((f"{port}{index}", port, index, bits[index]))
+    return slots
 
 
 def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_") or "n"
 
 
-def net_names(module):
+def net_names(module, power="VDDD", extra=()):
     """Name every bit: a port's own name, else a public wire name, else n<bit>."""
     names = {}
-    taken = set(SUPPLIES.values())
+    taken = {power, "VSS", *extra}
     for pin, bit in port_bits(module):
         if not isinstance(bit, int):
             raise NetlistError(f"port {pin} is tied to constant {bit!r}")
@@ -101,13 +108,13 @@ def net_names(module):
     return names
 
 
-def net_of(bit, names, where):
+def net_of(bit, names, where, power="VDDD"):
     if isinstance(bit, int):
         if bit not in names:
             raise NetlistError(f"{where}: net {bit} has no name")
         return names[bit]
     if bit in CONSTANTS:
-        return CONSTANTS[bit]
+        return power if bit == "1" else CONSTANTS[bit]
     raise NetlistError(f"{where}: undriven or unknown bit {bit!r}")
 
 
@@ -161,68 +168,214 @@ def net_fanouts(module, names):
     return fanouts
 
 
+# PIN CAPACITANCE
+
+def read_pin_capacitance(liberty_path):
+    """Input capacitance in farads of every pin of every Liberty cell, as {cell: {pin: C}}."""
+    try:
+        text = Path(liberty_path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the Liberty file: {error}") from error
+    cells = {}
+    starts = [(match.start(), match.group(1)) for match in re.finditer(r'\bcell\s*\(\s*"?(\w+)"?\s*\)\s*\{', text)]
+    for (start, name), (stop, _) in zip(starts, starts[1:] + [(len(text), None)]):
+        body = text[start:stop]
+        pins = {}
+        pin_starts = [(match.start(), match.group(1)) for match in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body)]
+        for (pin_start, pin), (pin_stop, _) in zip(pin_starts, pin_starts[1:] + [(len(body), None)]):
+            value = re.search(r"^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;", body[pin_start:pin_stop], re.MULTILINE)
+            if value:
+                pins[pin] = float(value.group(1)) * 1e-12
+        cells[name] = pins
+    if not cells:
+        raise NetlistError(f"{liberty_path}: no cell groups")
+    return cells
+
+
 # WRITER
 
-def load_module(json_path, top):
+def load_design(json_path):
     try:
         design = json.loads(Path(json_path).read_text())
-    except (OSError, ValueError) as error:
+        return design["modules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise NetlistError(f"cannot read the Yosys JSON {json_path}: {error}") from error
-    try:
-        return design["modules"][top]
-    except (KeyError, TypeError) as error:
-        raise NetlistError(f"{json_path}: no module {top}") from error
 
 
-def instance_nets(cell_name, cell, kit, names):
+def load_module(json_path, top):
+    modules = load_design(json_path)
+    if top not in modules:
+        raise NetlistError(f"{json_path}: no module {top}")
+    return modules[top]
+
+
+def cell_pins(kind, kit, modules, power, domains, hand):
+    """(pin label, port, bit index, supply net or None) of every pin of a cell, in subcircuit order."""
+    if kind in kit:
+        return [(pin, pin, 0, {"VDD": power, "VSS": "VSS"}.get(pin)) for pin in kit[kind][0]]
+    if kind in domains or kind in hand:
+        if kind not in modules:
+            raise NetlistError(f"{kind} has no module in the JSON")
+        supplies = [domains[kind], "VSS"] if kind in domains else hand[kind]
+        return ([(label, port, index, None) for label, port, index, _ in port_slots(modules[kind])]
+                + [(net, None, 0, net) for net in supplies])
+    raise NetlistError(f"{kind} has no .subckt in the kit's SPICE")
+
+
+def instance_nets(cell_name, cell, kit, names, modules=None, power="VDDD", domains=None, hand=None):
     kind = cell["type"]
-    if kind not in kit:
-        raise NetlistError(f"cell {cell_name}: {kind} has no .subckt in the kit's SPICE")
-    pins = kit[kind][0]
+    try:
+        pins = cell_pins(kind, kit, modules or {}, power, domains or {}, hand or {})
+    except NetlistError as error:
+        raise NetlistError(f"cell {cell_name}: {error}") from error
     connections = cell["connections"]
-    extra = set(connections) - set(pins)
+    extra = set(connections) - {port for _, port, _, supply in pins if supply is None}
     if extra:
         raise NetlistError(f"cell {cell_name}: pins {sorted(extra)} are not on the .subckt line of {kind}")
 
     nets = []
-    for pin in pins:
-        if pin in SUPPLIES:
-            nets.append(SUPPLIES[pin])
+    for label, port, index, supply in pins:
+        if supply is not None:
+            nets.append(supply)
             continue
-        if pin not in connections:
-            raise NetlistError(f"cell {cell_name}: pin {pin} of {kind} is not connected")
-        bits = connections[pin]
-        if len(bits) != 1:
-            raise NetlistError(f"cell {cell_name}: pin {pin} carries {len(bits)} bits")
-        nets.append(net_of(bits[0], names, f"cell {cell_name} pin {pin}"))
+        if port not in connections:
+            raise NetlistError(f"cell {cell_name}: pin {label} of {kind} is not connected")
+        bits = connections[port]
+        width = 1 if kind in kit else len(modules[kind]["ports"][port]["bits"])
+        if len(bits) != width:
+            raise NetlistError(f"cell {cell_name}: pin {port} carries {len(bits)} bits")
+        nets.append(net_of(bits[index], names, f"cell {cell_name} pin {label}", power))
     return kind, nets
 
 
-def write_netlist(json_path, kit_path, top, wire_load=None):
-    module = load_module(json_path, top)
+def written_modules(modules, top, domains, omit):
+    """The top and every child module written as its own subcircuit, with its power net."""
+    result = [(top, "VDDD")]
+    for name, power in result:
+        for cell in modules[name]["cells"].values():
+            kind = cell["type"]
+            if kind in domains and kind not in omit and kind not in [done for done, _ in result]:
+                result.append((kind, domains[kind]))
+    return result
+
+
+def write_netlist(json_path, kit_path, top, wire_load=None, domains=None, hand=None, omit=()):
+    modules = load_design(json_path)
+    if top not in modules:
+        raise NetlistError(f"{json_path}: no module {top}")
     kit = read_kit(kit_path)
-    names = net_names(module)
-    pins = [pin for pin, _ in port_bits(module)] + ["VDDD", "VSS"]
+    domains, hand = domains or {}, hand or {}
+    extra = {net for nets in hand.values() for net in nets} | set(domains.values())
 
-    lines = [f".subckt {top} {' '.join(pins)}"]
-    used = set()
-    for cell_name, cell in sorted(module["cells"].items()):
-        kind, nets = instance_nets(cell_name, cell, kit, names)
-        used.add(kind)
-        lines.append(f"X{spice_name(cell_name)} {' '.join(nets)} {kind}")
+    lines, used = [], set()
+    for name, power in written_modules(modules, top, domains, omit):
+        module = modules[name]
+        names = net_names(module, power, extra)
+        pins = [pin for pin, _ in port_bits(module)] + [power, "VSS"]
+        lines.append(f".subckt {name} {' '.join(pins)}")
+        for cell_name, cell in sorted(module["cells"].items()):
+            kind, nets = instance_nets(cell_name, cell, kit, names, modules, power, domains, hand)
+            if kind in kit:
+                used.add(kind)
+            lines.append(f"X{spice_name(cell_name)} {' '.join(nets)} {kind}")
 
-    if wire_load:
-        lines.append("* estimated wire loads")
-        for net, fanout in sorted(net_fanouts(module, names).items()):
-            if net not in SUPPLIES.values():
-                lines.append(f"Cwire_{net} {net} VSS {wire_capacitance(fanout, wire_load):.3e}")
-    lines.append(f".ends {top}")
+        if wire_load:
+            lines.append("* estimated wire loads")
+            for net, fanout in sorted(net_fanouts(module, names).items()):
+                if net not in (power, "VSS") and net not in extra:
+                    lines.append(f"Cwire_{net} {net} VSS {wire_capacitance(fanout, wire_load):.3e}")
+        lines.append(f".ends {name}")
+        lines.append("")
 
-    lines.append("")
     lines.append("* standard cells, copied from the PDK's sg13g2_stdcell SPICE")
     for kind in sorted(used):
         lines.append(kit[kind][1])
         lines.append("")
+    return "\n".join(lines)
+
+
+# D_COSIM FORM
+
+def input_loads(module, pin_capacitance, wire_load):
+    """Capacitance on each input port: the pins it drives inside the module plus its wire."""
+    names = net_names(module)
+    fanouts = net_fanouts(module, names) if wire_load else {}
+    loads = {}
+    for label, port, _, bit in port_slots(module):
+        if module["ports"][port]["direction"] != "input":
+            continue
+        total = 0.0
+        for cell_name, cell in module["cells"].items():
+            for pin, bits in cell["connections"].items():
+                if bit in bits and cell.get("port_directions", {}).get(pin) != "output":
+                    if pin not in pin_capacitance.get(cell["type"], {}):
+                        raise NetlistError(f"cell {cell_name}: no capacitance of pin {pin} of {cell['type']}")
+                    total += pin_capacitance[cell["type"]][pin]
+        if wire_load and label in fanouts:
+            total += wire_capacitance(fanouts[label], wire_load)
+        loads[label] = total
+    return loads
+
+
+def write_cosim(json_path, name, model, power, pin_capacitance, wire_load=None):
+    """The module as d_cosim behind bridges, its inputs loaded as its gate netlist loads them."""
+    module = load_module(json_path, name)
+    slots = port_slots(module)
+    inputs = [label for label, port, _, _ in slots if module["ports"][port]["direction"] == "input"]
+    outputs = [label for label, port, _, _ in slots if module["ports"][port]["direction"] == "output"]
+    if len(inputs) + len(outputs) != len(slots) or not inputs or not outputs:
+        raise NetlistError(f"{name}: every port must be a plain input or output")
+    loads = input_loads(module, pin_capacitance, wire_load)
+
+    digital_in = [f"{label}_d" for label in inputs]
+    digital_out = [f"{label}_d" for label in outputs]
+    lines = [
+        f".subckt {name} {' '.join(label for label, _ in port_bits(module))} {power} VSS",
+        f"Ain [{' '.join(inputs)}] [{' '.join(digital_in)}] {COSIM_INPUT}",
+        f"Acore [{' '.join(digital_in)}] [{' '.join(digital_out)}] {model}",
+        f"Aout [{' '.join(digital_out)}] [{' '.join(outputs)}] {COSIM_OUTPUT}",
+        "* input loads of the gate netlist, pins from Liberty plus estimated wires",
+    ]
+    for label in inputs:
+        lines.append(f"Cload_{label} {label} VSS {loads[label]:.3e}")
+    lines += [
+        f".model {COSIM_INPUT} adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}",
+        f".model {COSIM_OUTPUT} dac_bridge out_low=0 out_high={{vdd}}",
+        f".ends {name}",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_wrapper(json_path, name):
+    """Verilog wrapper with one input and one output vector, bits in subcircuit order."""
+    module = load_module(json_path, name)
+    slots = port_slots(module)
+    inputs = [slot for slot in slots if module["ports"][slot[1]]["direction"] == "input"]
+    outputs = [slot for slot in slots if module["ports"][slot[1]]["direction"] == "output"]
+
+    def bind(group, vector):
+        ports = {}
+        for position, (_, port, index, _) in enumerate(group):
+            ports.setdefault(port, {})[index] = f"{vector}[{len(group) - 1 - position}]"
+        bound = []
+        for port, bits in ports.items():
+            width = len(module["ports"][port]["bits"])
+            bound.append(f".{port}({{{', '.join(bits[index] for index in reversed(range(width)))}}})")
+        return bound
+
+    lines = [
+        f"// {name} with one input and one output vector for d_cosim, generated by ctrl_spice.py.",
+        f"module {name}_cosim (",
+        f"  input  wire [{len(inputs) - 1}:0] core_in,",
+        f"  output wire [{len(outputs) - 1}:0] core_out",
+        ");",
+        f"  {name} core (",
+        "    " + ",\n    ".join(bind(inputs, "core_in") + bind(outputs, "core_out")),
+        "  );",
+        "endmodule",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -255,55 +408,85 @@ def read_top(text, top):
     return pins, instances
 
 
-def check_netlist(text, json_path, kit_path, top):
-    """Errors found by pairing every instance's nets with its kit pins, by pin name."""
-    module = load_module(json_path, top)
-    kit = read_kit(kit_path)
-    pins, instances = read_top(text, top)
+def check_module(text, modules, kit, name, power, domains, hand):
+    module = modules[name]
+    pins, instances = read_top(text, name)
     errors = []
 
-    wanted = [pin for pin, _ in port_bits(module)] + ["VDDD", "VSS"]
+    wanted = [pin for pin, _ in port_bits(module)] + [power, "VSS"]
     if pins != wanted:
         errors.append(f"top pins {pins} differ from {wanted}")
 
-    cells = {f"X{spice_name(name)}": cell for name, cell in module["cells"].items()}
+    cells = {f"X{spice_name(cell_name)}": cell for cell_name, cell in module["cells"].items()}
     if len(instances) != len(cells):
         errors.append(f"{len(instances)} instances for {len(cells)} cells")
 
     net_for_bit = {bit: pin for pin, bit in port_bits(module)}
     bit_for_net = {pin: bit for pin, bit in port_bits(module)}
     for constant, net in CONSTANTS.items():
+        net = power if constant == "1" else net
         net_for_bit[constant] = net
         bit_for_net[net] = constant
 
-    for name, nets, kind in instances:
-        if name not in cells:
-            errors.append(f"{name}: no such cell in the JSON")
+    for instance, nets, kind in instances:
+        if instance not in cells:
+            errors.append(f"{instance}: no such cell in the JSON")
             continue
-        cell = cells[name]
+        cell = cells[instance]
         if kind != cell["type"]:
-            errors.append(f"{name}: {kind} in SPICE, {cell['type']} in the JSON")
+            errors.append(f"{instance}: {kind} in SPICE, {cell['type']} in the JSON")
             continue
-        if kind not in kit:
-            errors.append(f"{name}: {kind} has no .subckt in the kit's SPICE")
+        try:
+            cell_pin_list = cell_pins(kind, kit, modules, power, domains, hand)
+        except NetlistError as error:
+            errors.append(f"{instance}: {error}")
             continue
-        kit_pins = kit[kind][0]
-        if len(nets) != len(kit_pins):
-            errors.append(f"{name}: {len(nets)} nets for the {len(kit_pins)} pins of {kind}")
+        if len(nets) != len(cell_pin_list):
+            errors.append(f"{instance}: {len(nets)} nets for the {len(cell_pin_list)} pins of {kind}")
             continue
-        for pin, net in zip(kit_pins, nets):
-            if pin in SUPPLIES:
-                if net != SUPPLIES[pin]:
-                    errors.append(f"{name}: supply pin {pin} on {net}")
+        for (label, port, index, supply), net in zip(cell_pin_list, nets):
+            if supply is not None:
+                if net != supply:
+                    errors.append(f"{instance}: supply pin {label} on {net}")
                 continue
-            bits = cell["connections"].get(pin)
-            if bits is None or len(bits) != 1:
-                errors.append(f"{name}: pin {pin} not connected once in the JSON")
+            bits = cell["connections"].get(port)
+            if bits is None or (kind in kit and len(bits) != 1) or index >= len(bits):
+                errors.append(f"{instance}: pin {label} not connected once in the JSON")
                 continue
-            bit = bits[0]
+            bit = bits[index]
             if net_for_bit.setdefault(bit, net) != net or bit_for_net.setdefault(net, bit) != bit:
-                errors.append(f"{name}: pin {pin} of {kind} on {net}, which belongs to another net")
+                errors.append(f"{instance}: pin {label} of {kind} on {net}, which belongs to another net")
     return errors
+
+
+def check_netlist(text, json_path, kit_path, top, domains=None, hand=None, omit=()):
+    """Errors found by pairing every instance's nets with its cell's pins, by pin name."""
+    modules = load_design(json_path)
+    if top not in modules:
+        raise NetlistError(f"{json_path}: no module {top}")
+    kit = read_kit(kit_path)
+    domains, hand = domains or {}, hand or {}
+    errors = []
+    for name, power in written_modules(modules, top, domains, omit):
+        errors += check_module(text, modules, kit, name, power, domains, hand)
+    return errors
+
+
+def supply_map(pairs, option):
+    result = {}
+    for pair in pairs or []:
+        module, _, nets = pair.partition("=")
+        if not module or not nets:
+            raise NetlistError(f"{option} {pair!r} is not MODULE=NET[,NET...]")
+        result[module] = nets.split(",")
+    return result
+
+
+def write_file(path, text):
+    output = Path(path)
+    partial = output.with_suffix(output.suffix + ".partial")
+    partial.write_text(text)
+    partial.replace(output)
 
 
 def main(argv=None):
@@ -312,8 +495,14 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="the kit's standard-cell SPICE")
     parser.add_argument("--top", required=True)
     parser.add_argument("--output", "-o", required=True)
-    parser.add_argument("--liberty", help="Liberty file holding the wire-load model")
+    parser.add_argument("--liberty", help="Liberty file holding the wire-load model and pin capacitances")
     parser.add_argument("--wire-load", help="name of the wire_load group used for net capacitance")
+    parser.add_argument("--domain", action="append", help="MODULE=NET: a child written as its own subcircuit on rail NET")
+    parser.add_argument("--hand", action="append", help="MODULE=NET,...: a hand-written subcircuit and its supply pins")
+    parser.add_argument("--omit", action="append", default=[], help="child module whose subcircuit is not written")
+    parser.add_argument("--cosim", help="write only this module, as d_cosim behind bridges")
+    parser.add_argument("--model", default="kayak_ctrl_cosim", help="d_cosim model name for --cosim")
+    parser.add_argument("--wrapper", help="with --cosim, also write the Verilog wrapper here")
     arguments = parser.parse_args(argv)
 
     try:
@@ -322,18 +511,28 @@ def main(argv=None):
             if not arguments.liberty:
                 raise NetlistError("--wire-load needs --liberty")
             wire_load = read_wire_load(arguments.liberty, arguments.wire_load)
-        text = write_netlist(arguments.json, arguments.kit, arguments.top, wire_load)
-        errors = check_netlist(text, arguments.json, arguments.kit, arguments.top)
-        if errors:
-            raise NetlistError("; ".join(errors))
+        domains = {module: nets[0] for module, nets in supply_map(arguments.domain, "--domain").items()}
+        hand = supply_map(arguments.hand, "--hand")
+        if arguments.cosim:
+            if not arguments.liberty:
+                raise NetlistError("--cosim needs --liberty")
+            power = domains.get(arguments.cosim, "VDDD")
+            text = write_cosim(arguments.json, arguments.cosim, arguments.model, power,
+                               read_pin_capacitance(arguments.liberty), wire_load)
+            wrapper = write_wrapper(arguments.json, arguments.cosim) if arguments.wrapper else None
+        else:
+            text = write_netlist(arguments.json, arguments.kit, arguments.top, wire_load, domains, hand, arguments.omit)
+            errors = check_netlist(text, arguments.json, arguments.kit, arguments.top, domains, hand, arguments.omit)
+            if errors:
+                raise NetlistError("; ".join(errors))
+            wrapper = None
     except NetlistError as error:
         print(f"ctrl_spice: {error}", file=sys.stderr)
         return 1
 
-    output = Path(arguments.output)
-    partial = output.with_suffix(output.suffix + ".partial")
-    partial.write_text(text)
-    partial.replace(output)
+    write_file(arguments.output, text)
+    if wrapper:
+        write_file(arguments.wrapper, wrapper)
     return 0
 
 

@@ -12,6 +12,12 @@ BUILD = ROOT / "build"
 
 TOP_LINE = (".subckt kayak_ctrl CLK PD SAMPLE WARM HOT TRIM_TEST1 TRIM_TEST0 TRACK B_ON B_DUMP "
             "C_ON C_DUMP TEST_LO TEST_HI READY ZONE1 ZONE0 VDDD VSS")
+CORE_LINE = (".subckt kayak_ctrl_core clock reset_n sample warm hot trim_test1 trim_test0 "
+             "leg_b leg_c ready zone1 zone0 VDDC VSS")
+DOMAINS = {"kayak_ctrl_core": "VDDC"}
+HAND = {"kayak_ctrl_rail": ["VDDC", "VDDD", "VSS"]}
+SPLIT_DOMAINS = {"inner": "VRAIL"}
+SPLIT_HAND = {"cut": ["VRAIL", "VDDD", "VSS"]}
 
 spec = importlib.util.spec_from_file_location("ctrl_spice", ROOT / "scripts" / "ctrl_spice.py")
 ctrl_spice = importlib.util.module_from_spec(spec)
@@ -38,35 +44,73 @@ def built():
     return spice.read_text(), design
 
 
+def built_file(name):
+    path = BUILD / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    return path.read_text()
+
+
 # BUILT NETLIST
 
 def test_top_pin_order(built):
     text, _ = built
-    lines = [line for line in text.splitlines() if line.lower().startswith(".subckt kayak_ctrl ")]
-    assert lines == [TOP_LINE]
+    lines = [line for line in text.splitlines() if line.lower().startswith(".subckt kayak_ctrl")]
+    assert lines == [TOP_LINE, CORE_LINE]
 
 
 def test_every_instance_in_kit_pin_order(built, kit):
     text, design = built
-    assert ctrl_spice.check_netlist(text, design, kit, "kayak_ctrl") == []
+    assert ctrl_spice.check_netlist(text, design, kit, "kayak_ctrl", DOMAINS, HAND) == []
 
 
-def test_instances_on_controller_supplies(built, kit):
+def test_edge_cells_always_on_and_core_on_switched_rail(built, kit):
     text, _ = built
     cells = ctrl_spice.read_kit(kit)
-    _, instances = ctrl_spice.read_top(text, "kayak_ctrl")
-    assert instances
-    for name, nets, kind in instances:
-        pins = dict(zip(cells[kind][0], nets))
-        assert (pins["VDD"], pins["VSS"]) == ("VDDD", "VSS"), name
-        assert not re.match(r"sg13g2_(decap|fill)", kind), name
+    for module, rail in (("kayak_ctrl", "VDDD"), ("kayak_ctrl_core", "VDDC")):
+        _, instances = ctrl_spice.read_top(text, module)
+        assert instances
+        for name, nets, kind in instances:
+            if kind == "kayak_ctrl_core":
+                assert nets[-2:] == ["VDDC", "VSS"], name
+            elif kind == "kayak_ctrl_rail":
+                assert nets == ["PD", "reset_n", "VDDC", "VDDD", "VSS"], name
+            else:
+                pins = dict(zip(cells[kind][0], nets))
+                assert (pins["VDD"], pins["VSS"]) == (rail, "VSS"), name
+                assert not re.match(r"sg13g2_(decap|fill)", kind), name
+
+
+def test_edge_file_leaves_the_core_out():
+    text = built_file("kayak_ctrl_edge.spice")
+    assert TOP_LINE in text.splitlines()
+    assert ".subckt kayak_ctrl_core " not in text
+    assert "sg13g2_dfrbpq_1" not in text
+
+
+def test_cosim_core_matches_the_gate_netlist(built):
+    gates, _ = built
+    cosim = built_file("kayak_ctrl_cosim.spice")
+    assert cosim.splitlines()[0] == CORE_LINE
+    assert "Ain [clock reset_n sample warm hot trim_test1 trim_test0]" in cosim
+    assert "[leg_b leg_c ready zone1 zone0] kayak_ctrl_core_out" in cosim
+    # fifteen flip-flop clock pins of 2.77 fF and a wire
+    load = re.search(r"^Cload_clock clock VSS (\S+)$", cosim, re.MULTILINE)
+    assert load and 42e-15 < float(load.group(1)) < 70e-15
+    wrapper = built_file("kayak_ctrl_core_cosim.v")
+    assert ".clock({core_in[6]})" in wrapper and ".trim_test({core_in[1], core_in[0]})" in wrapper
+    assert ".zone({core_out[1], core_out[0]})" in wrapper
 
 
 def test_standalone_with_kit_definitions(built, kit):
     text, _ = built
     cells = ctrl_spice.read_kit(kit)
-    _, instances = ctrl_spice.read_top(text, "kayak_ctrl")
-    for kind in {kind for _, _, kind in instances}:
+    kinds = set()
+    for module in ("kayak_ctrl", "kayak_ctrl_core"):
+        kinds |= {kind for _, _, kind in ctrl_spice.read_top(text, module)[1]}
+    kinds -= {"kayak_ctrl_core", "kayak_ctrl_rail"}
+    assert "sg13g2_dfrbpq_1" in kinds and "sg13g2_dlygate4sd3_1" in kinds
+    for kind in kinds:
         assert cells[kind][1] in text, kind
     assert "PDK_ROOT" not in text
     assert not re.search(r"^\s*\.(include|lib)\b", text, re.IGNORECASE | re.MULTILINE)
@@ -74,7 +118,7 @@ def test_standalone_with_kit_definitions(built, kit):
 
 def test_flip_flop_count(built):
     text, _ = built
-    _, instances = ctrl_spice.read_top(text, "kayak_ctrl")
+    _, instances = ctrl_spice.read_top(text, "kayak_ctrl_core")
     flip_flops = [name for name, _, kind in instances if kind.startswith("sg13g2_dfrbp")]
     assert 0 < len(flip_flops) < 16
 
@@ -148,6 +192,67 @@ def test_command_exit_status(kit, tmp_path):
     assert ctrl_spice.main([str(CASES / "ctrl_tiny_nokit.json"), "--kit", str(kit), "--top", "tiny",
                             "-o", str(tmp_path / "nokit.spice")]) == 1
     assert not (tmp_path / "nokit.spice").exists()
+
+
+# SWITCHED RAIL CASES
+
+def split_lines(text):
+    return [line for line in text.splitlines() if line.startswith(("Xclamp", "Xcore", "Xrail", "Xflop", "Xinverter"))]
+
+
+def test_split_known_answer(kit):
+    text = ctrl_spice.write_netlist(CASES / "ctrl_tiny_split.json", kit, "edge", None, SPLIT_DOMAINS, SPLIT_HAND)
+    assert ".subckt edge A PD Y VDDD VSS" in text.splitlines()
+    assert ".subckt inner D GO Q1 Q0 VRAIL VSS" in text.splitlines()
+    assert split_lines(text) == [
+        "Xclamp Y q_0 q_1 PD VDDD VSS sg13g2_nor3_1",
+        "Xcore A go q_1 q_0 VRAIL VSS inner",
+        "Xrail PD go VRAIL VDDD VSS cut",
+        "Xflop Q1 D VRAIL GO VRAIL VSS sg13g2_dfrbpq_1",
+        "Xinverter Q0 D VRAIL VSS sg13g2_inv_1",
+    ]
+    assert ctrl_spice.check_netlist(text, CASES / "ctrl_tiny_split.json", kit, "edge", SPLIT_DOMAINS, SPLIT_HAND) == []
+
+
+def test_split_core_on_the_wrong_rail_is_caught(kit):
+    text = ctrl_spice.write_netlist(CASES / "ctrl_tiny_split.json", kit, "edge", None, SPLIT_DOMAINS, SPLIT_HAND)
+    for wrong in (text.replace("Xinverter Q0 D VRAIL VSS", "Xinverter Q0 D VDDD VSS"),
+                  text.replace("Xcore A go q_1 q_0", "Xcore A go q_0 q_1"),
+                  text.replace("Xrail PD go VRAIL VDDD", "Xrail PD go VDDD VRAIL")):
+        assert ctrl_spice.check_netlist(wrong, CASES / "ctrl_tiny_split.json", kit, "edge", SPLIT_DOMAINS, SPLIT_HAND)
+
+
+def test_split_without_the_rail_cell_fails(kit):
+    with pytest.raises(ctrl_spice.NetlistError, match="cut"):
+        ctrl_spice.write_netlist(CASES / "ctrl_tiny_split.json", kit, "edge", None, SPLIT_DOMAINS)
+
+
+def test_split_omit_leaves_the_child_out(kit):
+    text = ctrl_spice.write_netlist(CASES / "ctrl_tiny_split.json", kit, "edge", None, SPLIT_DOMAINS, SPLIT_HAND,
+                                    omit=("inner",))
+    assert ".subckt inner" not in text and "Xcore A go q_1 q_0 VRAIL VSS inner" in text
+
+
+def test_cosim_loads_and_bit_order(liberty):
+    capacitance = ctrl_spice.read_pin_capacitance(liberty)
+    assert capacitance["sg13g2_dfrbpq_1"]["CLK"] == pytest.approx(2.76976e-15)
+    text = ctrl_spice.write_cosim(CASES / "ctrl_tiny_split.json", "inner", "model", "VRAIL", capacitance)
+    assert text.splitlines()[:4] == [
+        ".subckt inner D GO Q1 Q0 VRAIL VSS",
+        "Ain [D GO] [D_d GO_d] kayak_ctrl_core_in",
+        "Acore [D_d GO_d] [Q1_d Q0_d] model",
+        "Aout [Q1_d Q0_d] [Q1 Q0] kayak_ctrl_core_out",
+    ]
+    # D drives a clock pin (2.770 fF) and an inverter (2.867 fF); GO one reset pin (5.087 fF)
+    assert "Cload_D D VSS 5.637e-15" in text and "Cload_GO GO VSS 5.087e-15" in text
+    wrapper = ctrl_spice.write_wrapper(CASES / "ctrl_tiny_split.json", "inner")
+    assert ".D({core_in[1]})" in wrapper and ".GO({core_in[0]})" in wrapper
+    assert ".Q({core_out[1], core_out[0]})" in wrapper
+
+
+def test_cosim_without_pin_capacitance_fails():
+    with pytest.raises(ctrl_spice.NetlistError, match="capacitance"):
+        ctrl_spice.write_cosim(CASES / "ctrl_tiny_split.json", "inner", "model", "VRAIL", {"sg13g2_inv_1": {"A": 1e-15}})
 
 
 # WIRE LOAD
