@@ -1,6 +1,19 @@
 kayak_hold macro testbench
 .include ../circuits/kayak_hold.spice
-.include ../build/kayak_ctrl.spice
+.include ../build/kayak_ctrl_edge.spice
+.include ../build/kayak_ctrl_cosim.spice
+.include ../circuits/kayak_ctrl_rail.spice
+
+* CONTROLLER CORE
+* The synchronous core runs as its Verilator model behind bridges; the edge cells, the
+* header, the switched rail and the reset-release cell stay transistors.
+.model kayak_ctrl_cosim d_cosim simulation="$ROOT/build/kayak_ctrl_core_cosim.so"
+
+* SOLVER
+* The charge tolerance returns to ngspice's default here. With the controller's core as a
+* Verilator model the clock edges of its edge cells no longer stop the run, and 1e-16
+* doubled the timepoints at each edge (doc/failures.rst).
+.option chgtol=1e-14
 
 * SUPPLIES AND REFERENCE
 VDD VDD 0 {vdd}
@@ -40,10 +53,12 @@ CZONE1 ZONE1 0 5f
 CZONE0 ZONE0 0 5f
 
 .control
-save vout ready sample pd vsrc vdd#branch vddd#branch
+save vout ready sample pd vsrc vdd#branch vddd#branch zone1 zone0 xdut.xctrl.vddc xdut.xctrl.reset_n
++ xdut.xctrl.clock xdut.xzone.vctat xdut.xzone.xdet.vdet
 tran 10n 125.2u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata macro_waves.txt v(vout) v(ready) v(sample) v(pd) v(vsrc) i(vdd) i(vddd)
+wrdata macro_waves.txt v(vout) v(ready) v(sample) v(pd) v(vsrc) i(vdd) i(vddd) v(zone1) v(zone0)
++ v(xdut.xctrl.vddc) v(xdut.xctrl.reset_n) v(xdut.xctrl.clock) v(xdut.xzone.vctat) v(xdut.xzone.xdet.vdet)
 .endc
 .end

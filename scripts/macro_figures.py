@@ -7,17 +7,17 @@ import numpy as np
 
 HOLD_READ_US = 2.5          # SAR reads the held value this long after the SAMPLE fall
 SETTLE_BAND_MV = 0.25       # wake-up band around the value at the end of the wake window
-REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(vdd)", "i(vddd)")
+READ_EDGE = 8              # counted CLK edge that takes the first detector reading
+REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(vdd)", "i(vddd)",
+            "v(zone1)", "v(zone0)", "v(xdut.xctrl.vddc)", "v(xdut.xctrl.reset_n)", "v(xdut.xctrl.clock)",
+            "v(xdut.xzone.vctat)", "v(xdut.xzone.xdet.vdet)")
+ZONES = {0: "cold", 1: "mid", 2: "hot"}
 
 # Input levels of the sampled sequence after the wake window; the endpoints are read
 # only after repeated samples of the same level.
 LEVELS = (0.5, 0.5, 0.1, 0.1, 0.3, 0.5, 0.3, 0.1, 0.5)
 ENDPOINT_HIGH = 1
 ENDPOINT_LOW = 3
-
-# The first hold follows the 30 us acquisition of the wake window, not a 2.5 us one,
-# so it is reported on its own and kept out of the held-error figure.
-FIRST_REGULAR = 1
 
 
 class FigureError(Exception):
@@ -82,13 +82,50 @@ def wake(table, vdd):
     ready_high = inside & (ready > vdd / 2)
     early = ready_high & (np.abs(vout - final) > SETTLE_BAND_MV * 1e-3)
     steps = np.diff(time, prepend=time[0])
-    return {
+    result = {
         "wake_us": (max(ready_at, settled) - release) * 1e6,
         "ready_us": (ready_at - release) * 1e6,
         "settled_us": (settled - release) * 1e6,
         "ready_unsettled_us": float(np.sum(steps[early])) * 1e6,
         "window_end_us": window_end * 1e6,
     }
+    result.update(controller_wake(table, vdd, release, ready_at, window_end))
+    return result
+
+
+def controller_wake(table, vdd, release, ready_at, window_end):
+    """Rail return, reset release, counted edges, and the zone core at the first reading."""
+    time = table["time"]
+
+    def first(name, level, after):
+        found = [t for t in crossings(time, table[name], level, rising=True) if t > after]
+        if not found:
+            raise FigureError(f"{name} never rises through {level:.3f} V after {after * 1e6:.3f} us")
+        return found[0]
+
+    rail = first("v(xdut.xctrl.vddc)", 0.9 * vdd, release)
+    reset = first("v(xdut.xctrl.reset_n)", vdd / 2, release)
+    edges = [t for t in crossings(time, table["v(xdut.xctrl.clock)"], vdd / 2, rising=True) if t > reset]
+    if len(edges) < READ_EDGE:
+        raise FigureError(f"{len(edges)} clock edges after the reset release, {READ_EDGE} needed")
+    read = edges[READ_EDGE - 1]
+    after_ready = min(ready_at + 0.1e-6, window_end)
+    zone = 2 * (value_at(time, table["v(zone1)"], after_ready) > vdd / 2) \
+        + (value_at(time, table["v(zone0)"], after_ready) > vdd / 2)
+    if zone not in ZONES:
+        raise FigureError(f"ZONE reads {zone} at READY, no zone")
+    result = {
+        "rail_90_us": (rail - release) * 1e6,
+        "reset_release_us": (reset - release) * 1e6,
+        "first_edge_us": (edges[0] - release) * 1e6,
+        "read_edge_us": (read - release) * 1e6,
+        "zone_at_ready": zone,
+    }
+    for name, node in (("vdet", "v(xdut.xzone.xdet.vdet)"), ("vctat", "v(xdut.xzone.vctat)")):
+        settled = value_at(time, table[node], window_end)
+        result[f"{name}_settled_v"] = settled
+        result[f"{name}_read_error_mv"] = (value_at(time, table[node], read) - settled) * 1e3
+    return result
 
 
 def held_values(table, vdd, window_end):
@@ -128,19 +165,20 @@ def figures(table, vdd):
     window_end = result.pop("window_end_us") * 1e-6
     inputs, held = held_values(table, vdd, window_end)
     errors, gain = endpoint_error(inputs, held)
-    result["held_error_mv"] = float(np.max(np.abs(errors[FIRST_REGULAR:]))) * 1e3
-    result["held_error_wake_mv"] = float(errors[0]) * 1e3
+    result["held_error_mv"] = float(np.max(np.abs(errors))) * 1e3
     result["held_gain"] = gain
     for index, error in enumerate(errors):
         result[f"held_error_{index}_mv"] = float(error) * 1e3
     stop = window_end + len(LEVELS) * 10e-6
     if stop > table["time"][-1] + 1e-9:
         raise FigureError("the waveform ends before the last sampling period")
+
+    # The controller's core runs as a Verilator model here, so VDDD carries only its edge
+    # cells and rail; the power testbench gives the power rows.
     analog = -average(table["time"], table["i(vdd)"], window_end, stop) * vdd
-    control = -average(table["time"], table["i(vddd)"], window_end, stop) * vdd
-    result["power_uw"] = (analog + control) * 1e6
+    edge = -average(table["time"], table["i(vddd)"], window_end, stop) * vdd
     result["analog_power_uw"] = analog * 1e6
-    result["controller_power_uw"] = control * 1e6
+    result["controller_edge_power_uw"] = edge * 1e6
     return result
 
 
