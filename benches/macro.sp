@@ -15,6 +15,13 @@ kayak_hold macro testbench
 * doubled the timepoints at each edge (doc/failures.rst).
 .option chgtol=1e-14
 
+* START
+* At ss/-40 C the nodes between two off transistors (stacks in the edge cells, the hold
+* node in power-down) see only junction leakage far below the solver's resolution, and the
+* operating point with PD high is singular. A 1 TOhm shunt on every node (1 pA at 1 V)
+* keeps it solvable; it moves the held value by under 1 uV over a hold (doc/failures.rst).
+.option rshunt=1e12
+
 * SUPPLIES AND REFERENCE
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vdd}

@@ -79,17 +79,18 @@ def spice_name(name):
 
 def net_names(module, power="VDDD", extra=()):
     """Name every bit: a port's own name, else a public wire name, else n<bit>."""
+    # SPICE net names are case-insensitive, so names are compared in lower case.
     names = {}
-    taken = {power, "VSS", *extra}
+    taken = {name.lower() for name in (power, "VSS", *extra)}
     for pin, bit in port_bits(module):
         if not isinstance(bit, int):
             raise NetlistError(f"port {pin} is tied to constant {bit!r}")
         if bit in names:
             raise NetlistError(f"ports {names[bit]} and {pin} share one net")
-        if pin in taken:
-            raise NetlistError(f"port {pin} clashes with a supply name")
+        if pin.lower() in taken:
+            raise NetlistError(f"port {pin} clashes with a supply or port name")
         names[bit] = pin
-        taken.add(pin)
+        taken.add(pin.lower())
 
     wires = sorted(module.get("netnames", {}).items(), key=lambda item: (item[1].get("hide_name", 1), item[0]))
     for wire, info in wires:
@@ -101,10 +102,10 @@ def net_names(module, power="VDDD", extra=()):
             if info.get("hide_name", 1):
                 base = f"n{bit}"
             name = base
-            while name in taken:
+            while name.lower() in taken:
                 name = f"{base}_{bit}"
             names[bit] = name
-            taken.add(name)
+            taken.add(name.lower())
     return names
 
 

@@ -161,6 +161,17 @@ def test_swapped_top_pins_are_caught(kit):
     assert any(error.startswith("top pins") for error in errors)
 
 
+def test_names_differing_in_case_stay_apart(kit, tmp_path):
+    # SPICE folds case, so a wire named y beside the port Y would short them
+    design = json.loads((CASES / "ctrl_tiny.json").read_text())
+    design["modules"]["tiny"]["netnames"]["y"] = design["modules"]["tiny"]["netnames"].pop("middle")
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(design))
+    text = ctrl_spice.write_netlist(path, kit, "tiny")
+    assert instance_lines(text)[0] == "Xu1 y_7 A B VDDD VSS sg13g2_nor2_1"
+    assert ctrl_spice.check_netlist(text, path, kit, "tiny") == []
+
+
 def test_missing_kit_cell_fails(kit):
     with pytest.raises(ctrl_spice.NetlistError, match="sg13g2_nokit_1"):
         ctrl_spice.write_netlist(CASES / "ctrl_tiny_nokit.json", kit, "tiny")
