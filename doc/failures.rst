@@ -215,3 +215,57 @@ Wake-up of the rail at -40 C (open)
    At ss/-40 C, VCTAT and VDET come within 1 % only 16.6 us after PD falls, against the
    8 us the controller allows before its first reading, and WARM glitches high 9 us
    after release.
+
+Controller rail and macro testbench
+-----------------------------------
+
+The controller now sits on two supplies. Its synchronous core (kayak_ctrl_core) runs from
+VDDC, which the header cell kayak_ctrl_rail switches off in power-down, and the edge cells
+(clock gate, TRACK gating, search decode, break-before-make pairs and output clamps) run
+from VDDD and hold every output low while PD is high. The reset-release cell charges a
+small capacitor from VDDC, so the core leaves reset only once its rail has returned. The
+macro testbench runs the core as its Verilator model behind bridges, and the power and
+power-down testbenches run the whole controller as kit cells.
+
+READY shorted to the core's flip-flop
+   In the first split netlist the core's ``ready`` output and the ``READY`` pin were one
+   net, because SPICE folds case. The READY clamp then fought the flip-flop: at
+   transistor level READY never rose and the controller drew 12 uA, while the macro
+   testbench hid it behind the bridge's ideal output. Fix: ctrl_spice.py compares net
+   names in lower case, and the top names the core's outputs ``core_*``.
+
+Macro operating point at ss/-40 C
+   The earlier entry named the CTAT npn13G2, but the npn is only where the failure shows.
+   The zone core and bias alone converge at ss/1.08 V/-40 C with PD high, and so do the
+   sampler and the buffer each added alone. With both, the hold node VH has no dc path in
+   power-down but the switch's junctions, and at -40 C on ss their leakage is far below
+   the solver's resolution, so the matrix is singular. Newton then diverges, the npn's
+   self-heating receives a NaN power ("temperature limiting function received NaN"),
+   and every node turns NaN, which is why `selft=0` and `noopiter` did not help. Holding
+   VH at 0 V cures the analog blocks alone; the controller's edge cells add more such
+   nodes, between two off transistors of a stack (the NOR gates with both inputs high in
+   power-down). The PSP models add no conductance there and ngspice's gmin stepping
+   leaves none at its end. Fix in the macro testbench: `rshunt=1e12`, 1 pA at 1 V on
+   every node, which moves the held value by under 1 uV over a hold. A power-down pull-
+   down of VH in the sampler would remove the first of these nodes.
+
+Macro testbench time
+   With the core as a Verilator model the macro testbench still took 9.9 minutes at
+   typical. About 170 timepoints fall at each CLK edge, most of them while the clock
+   gate's output switches, and chgtol=1e-16 doubles them. The macro testbench now runs
+   at ngspice's default charge tolerance, 4.5 minutes at typical; its held error moved
+   from 0.1354 to 0.1376 mV and its other figures by under 0.01 us or 0.001 mV.
+
+Zone core read before its rail has come up at ss/-40 C (open)
+   At ss/1.08 V/-40 C, VDET and VCTAT are still 0.87 V and 0.54 V below their settled
+   values at the first detector reading (8th counted edge, 7.1 us after PD falls), and
+   they begin to rise only 5 us after the release. The zone at READY is cold, but only
+   because an unpowered detector reads as cold; the wake aid of the zone core is still
+   missing.
+
+Held error after a falling step at ss/-40 C (open)
+   At slow the 0.1 V sample read after 0.5 V holds 0.53 mV below the endpoint line,
+   against 0.01 mV after 0.3 V (typical 0.001 mV). VOUT is still 30 mV above its final
+   value when SAMPLE falls, so the buffer is still slewing at the hold edge; charge
+   drawn by its input pair after the edge is the likely cause, not yet confirmed with a
+   probe on VH.
