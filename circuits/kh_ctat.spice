@@ -3,8 +3,8 @@
 * POWER-DOWN AND TEST CONTROL
 XPDP PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u        ; long to cut leakage
 XPDN PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOP TLB TEST_LO VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XLON TLB TEST_LO VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XLOP TLB TEST_LO VDD VDD sg13_lv_pmos w=0.3u l=2u   ; long, since it leaks in power-down
+XLON TLB TEST_LO VSS VSS sg13_lv_nmos w=0.15u l=2u
 
 * INPUT DIODE
 XMD1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u ; 4 units, weak inversion, takes IZONE
@@ -43,7 +43,7 @@ XSL VCTAT TLB DL VDD sg13_lv_pmos w=0.5u l=0.13u       ; on in TEST_LO
 
 * CTAT DIODE
 * VCTAT is pulled to VSS in power-down. Held at VDD it would leak about 0.5 uA through the inverter gates at 85 C.
-XQ VCTAT VCTAT VSS VSS npn13G2 Nx=8                ; emitter count sets VCTAT near 0.55 V at 10 C
+XQ VCTAT VCTAT VSS VSS npn13G2 Nx=8 selft=0   ; emitter count sets VCTAT near 0.55 V at 10 C
 XPDC VCTAT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; npn at zero bias in power-down
 CWC VCTAT VSS 10f                                      ; VCTAT wire, estimated
 .ends kh_ctat

@@ -1,15 +1,14 @@
 .subckt kh_detector VCTAT IBIAS TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 WARM HOT PD VDD VSS
 
 * POWER-DOWN
-XPDP PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XPDN PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XTDH VDT PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u   ; trim decode supply, off in power-down
 
 * DETECTOR RAIL
 XMS1 VDET IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u   ; IZONE copy, 1:1 with the input diode
 XMS2 VDET IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XMS3 VDET IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XMS4 VDET IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
-XQSH VDET VDET SH VSS npn13G2 Nx=8                 ; VBE falls with temperature
+XQSH VDET VDET SH VSS npn13G2 Nx=8 selft=0   ; VBE falls with temperature
 XNSH SH SH VSS VSS sg13_lv_nmos w=0.3u l=14u    ; strong inversion, VGS rises and cancels VBE
 XCDET VDET VSS cap_cmim w=6u l=6u                ; rail decoupling, small for wake-up
 XPDD VDET PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; rail to VSS in power-down, leakage would float it
@@ -17,43 +16,43 @@ CWD VDET VSS 10f                                       ; rail wire, estimated
 
 * LO CRITERION TRIM DECODE
 * Each leg and each chain group has one switch with a decoded gate, so no node floats between two open switches.
-XLOI0P LOB0B TRIM_LO0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOI0P LOB0B TRIM_LO0 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOI0N LOB0B TRIM_LO0 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOA0P1 LOPG0 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XLOA0P2 LOPG0 TRIM_LO0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA0P1 LOPG0 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA0P2 LOPG0 TRIM_LO0 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOA0N1 LOPG0 TRIM_LO4 LOA0 VSS sg13_lv_nmos w=0.3u l=0.5u
 XLOA0N2 LOA0 TRIM_LO0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XLOO0P1 LONM0 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOO0P1 LONM0 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO0P2 LONG0 LOB0B LONM0 VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO0N1 LONG0 TRIM_LO4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XLOO0N2 LONG0 LOB0B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOI1P LOB1B TRIM_LO1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOI1P LOB1B TRIM_LO1 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOI1N LOB1B TRIM_LO1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOA1P1 LOPG1 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XLOA1P2 LOPG1 TRIM_LO1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA1P1 LOPG1 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA1P2 LOPG1 TRIM_LO1 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOA1N1 LOPG1 TRIM_LO4 LOA1 VSS sg13_lv_nmos w=0.3u l=0.5u
 XLOA1N2 LOA1 TRIM_LO1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XLOO1P1 LONM1 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOO1P1 LONM1 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO1P2 LONG1 LOB1B LONM1 VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO1N1 LONG1 TRIM_LO4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XLOO1N2 LONG1 LOB1B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOI2P LOB2B TRIM_LO2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOI2P LOB2B TRIM_LO2 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOI2N LOB2B TRIM_LO2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOA2P1 LOPG2 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XLOA2P2 LOPG2 TRIM_LO2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA2P1 LOPG2 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA2P2 LOPG2 TRIM_LO2 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOA2N1 LOPG2 TRIM_LO4 LOA2 VSS sg13_lv_nmos w=0.3u l=0.5u
 XLOA2N2 LOA2 TRIM_LO2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XLOO2P1 LONM2 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOO2P1 LONM2 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO2P2 LONG2 LOB2B LONM2 VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO2N1 LONG2 TRIM_LO4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XLOO2N2 LONG2 LOB2B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOI3P LOB3B TRIM_LO3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOI3P LOB3B TRIM_LO3 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOI3N LOB3B TRIM_LO3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XLOA3P1 LOPG3 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XLOA3P2 LOPG3 TRIM_LO3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA3P1 LOPG3 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOA3P2 LOPG3 TRIM_LO3 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOA3N1 LOPG3 TRIM_LO4 LOA3 VSS sg13_lv_nmos w=0.3u l=0.5u
 XLOA3N2 LOA3 TRIM_LO3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XLOO3P1 LONM3 TRIM_LO4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLOO3P1 LONM3 TRIM_LO4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO3P2 LONG3 LOB3B LONM3 VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOO3N1 LONG3 TRIM_LO4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XLOO3N2 LONG3 LOB3B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
@@ -131,7 +130,7 @@ CWLO LOOUT VSS 2f                                   ; output wire, estimated
 XLOLIM LOS IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; one unit, caps the stage current
 XLOBUFP LOOUTB LOOUT LOS VDD sg13_lv_pmos w=0.3u l=0.5u
 XLOBUFN LOOUTB LOOUT VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XLOPUB LOOUTB PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; cold state in power-down
+XLOPDB LOOUTB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; low in power-down, so the buffer NMOS sees no drain voltage
 XLONP1 LONM LOOUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XLONP2 WARM PD LONM VDD sg13_lv_pmos w=0.6u l=0.13u
 XLONN1 WARM LOOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -139,43 +138,43 @@ XLONN2 WARM PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * HI CRITERION TRIM DECODE
 * Each leg and each chain group has one switch with a decoded gate, so no node floats between two open switches.
-XHII0P HIB0B TRIM_HI0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHII0P HIB0B TRIM_HI0 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHII0N HIB0B TRIM_HI0 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHIA0P1 HIPG0 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XHIA0P2 HIPG0 TRIM_HI0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA0P1 HIPG0 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA0P2 HIPG0 TRIM_HI0 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIA0N1 HIPG0 TRIM_HI4 HIA0 VSS sg13_lv_nmos w=0.3u l=0.5u
 XHIA0N2 HIA0 TRIM_HI0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XHIO0P1 HINM0 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIO0P1 HINM0 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO0P2 HING0 HIB0B HINM0 VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO0N1 HING0 TRIM_HI4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XHIO0N2 HING0 HIB0B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHII1P HIB1B TRIM_HI1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHII1P HIB1B TRIM_HI1 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHII1N HIB1B TRIM_HI1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHIA1P1 HIPG1 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XHIA1P2 HIPG1 TRIM_HI1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA1P1 HIPG1 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA1P2 HIPG1 TRIM_HI1 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIA1N1 HIPG1 TRIM_HI4 HIA1 VSS sg13_lv_nmos w=0.3u l=0.5u
 XHIA1N2 HIA1 TRIM_HI1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XHIO1P1 HINM1 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIO1P1 HINM1 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO1P2 HING1 HIB1B HINM1 VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO1N1 HING1 TRIM_HI4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XHIO1N2 HING1 HIB1B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHII2P HIB2B TRIM_HI2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHII2P HIB2B TRIM_HI2 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHII2N HIB2B TRIM_HI2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHIA2P1 HIPG2 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XHIA2P2 HIPG2 TRIM_HI2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA2P1 HIPG2 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA2P2 HIPG2 TRIM_HI2 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIA2N1 HIPG2 TRIM_HI4 HIA2 VSS sg13_lv_nmos w=0.3u l=0.5u
 XHIA2N2 HIA2 TRIM_HI2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XHIO2P1 HINM2 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIO2P1 HINM2 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO2P2 HING2 HIB2B HINM2 VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO2N1 HING2 TRIM_HI4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XHIO2N2 HING2 HIB2B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHII3P HIB3B TRIM_HI3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHII3P HIB3B TRIM_HI3 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHII3N HIB3B TRIM_HI3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
-XHIA3P1 HIPG3 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XHIA3P2 HIPG3 TRIM_HI3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA3P1 HIPG3 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIA3P2 HIPG3 TRIM_HI3 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIA3N1 HIPG3 TRIM_HI4 HIA3 VSS sg13_lv_nmos w=0.3u l=0.5u
 XHIA3N2 HIA3 TRIM_HI3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XHIO3P1 HINM3 TRIM_HI4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XHIO3P1 HINM3 TRIM_HI4 VDT VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO3P2 HING3 HIB3B HINM3 VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIO3N1 HING3 TRIM_HI4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XHIO3N2 HING3 HIB3B VSS VSS sg13_lv_nmos w=0.15u l=0.5u
@@ -253,7 +252,7 @@ CWHI HIOUT VSS 2f                                   ; output wire, estimated
 XHILIM HIS IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; one unit, caps the stage current
 XHIBUFP HIOUTB HIOUT HIS VDD sg13_lv_pmos w=0.3u l=0.5u
 XHIBUFN HIOUTB HIOUT VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XHIPUB HIOUTB PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; cold state in power-down
+XHIPDB HIOUTB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u   ; low in power-down, so the buffer NMOS sees no drain voltage
 XHINP1 HINM HIOUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XHINP2 HOT PD HINM VDD sg13_lv_pmos w=0.6u l=0.13u
 XHINN1 HOT HIOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -215,3 +215,29 @@ Wake-up of the rail at -40 C (open)
    At ss/-40 C, VCTAT and VDET come within 1 % only 16.6 us after PD falls, against the
    8 us the controller allows before its first reading, and WARM glitches high 9 us
    after release.
+
+Zone core, second build
+-----------------------
+
+Operating point with PD high at ss/1.08 V/-40 C
+   The first Newton pass of every operating point, in every corner and mode, reported
+   "the temperature limiting function received NaN": both npn13G2 start at zero bias
+   with self-heating on, and their thermal node goes to NaN. Elsewhere gmin stepping
+   recovered, but with the analog blocks of the macro in power-down at ss/-40 C every
+   homotopy failed and so did the transient fallback ("timestep too small"). Fix:
+   `selft=0` on both npn13G2 instances. At 100 nA the self-heating is below 1 mK. The
+   analog blocks of the macro (controller replaced by resistors on its outputs) then
+   converge by dynamic gmin stepping at ss/-40 C and typical and directly at ff/85 C,
+   all with PD high. The whole macro with the controller's gate netlist still falls
+   back to a transient operating point at ss/-40 C, with the zone core replaced by
+   resistors too, so that remaining failure lies outside the zone core.
+
+Power-down leak of 92 nA at ff/1.32 V/85 C
+   The leak was traced device by device from an operating point of kh_bias and
+   kh_zone with PD high: eight trim-bit inverters of 0.15/0.5 um NMOS and the TEST_LO
+   inverter leaked 5.5 nA each with their inputs low, and each output buffer NMOS
+   leaked 7.3 nA against its drain held at VDD by the power-down pull-up. Fix: the trim
+   decode gates run from a PMOS header that opens in power-down, the TEST_LO inverter
+   is 2 um long, and the buffer outputs are pulled to VSS in power-down (the NOR with
+   PD still holds WARM and HOT low). The zone core now draws 14.4 nA at ff/85 C and
+   0.012 nA at ss/-40 C in power-down (benches/zone_powerdown.sp, schematic).
