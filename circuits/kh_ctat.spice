@@ -16,21 +16,23 @@ CWB IBIAS VSS 10f                                      ; gate line wire, estimat
 
 * CTAT UNITS
 * One unit stays on in every mode, the rest are switched at their drains so the gate line load never changes.
-* Nine units in normal mode; TEST_HI keeps one (1/9) and TEST_LO adds 55 (64/9 = 7.1). These ratios put
-* the 27 C search points at the design points across ss, tt and ff (doc/failures.rst).
-XMU1 VCTAT IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; unit, kept in TEST_HI
-XMU2 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; units dropped in TEST_HI
-XMU3 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
-XMU4 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+* Fourteen units in normal mode; TEST_HI keeps three (1/4.7) and TEST_LO adds 45 (59/14 = 4.2). These ratios
+* shift VCTAT by the simulated net slope times 17 and 28 C, so the 27 C searches land on the design points.
+XMU1 VCTAT IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; units kept in TEST_HI
+XMU2 VCTAT IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU3 VCTAT IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU4 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u   ; units dropped in TEST_HI
 XMU5 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU6 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU7 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU8 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
 XMU9 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
-XMU12 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u   ; 5 units each, added in TEST_LO
-XMU13 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
-XMU14 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
-XMU15 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU10 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU11 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU12 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU13 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU14 DR IBIAS VDD VDD sg13_lv_pmos w=0.6u l=4u
+XMU15 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u   ; 5 units each, added in TEST_LO
 XMU16 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XMU17 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XMU18 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
@@ -38,6 +40,7 @@ XMU19 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XMU20 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XMU21 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XMU22 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
+XMU23 DL IBIAS VDD VDD sg13_lv_pmos w=3u l=4u
 XSR VCTAT TEST_HI DR VDD sg13_lv_pmos w=0.5u l=0.13u   ; off in TEST_HI
 XSL VCTAT TLB DL VDD sg13_lv_pmos w=0.5u l=0.13u       ; on in TEST_LO
 
