@@ -241,3 +241,30 @@ Power-down leak of 92 nA at ff/1.32 V/85 C
    is 2 um long, and the buffer outputs are pulled to VSS in power-down (the NOR with
    PD still holds WARM and HOT low). The zone core now draws 14.4 nA at ff/85 C and
    0.012 nA at ss/-40 C in power-down (benches/zone_powerdown.sp, schematic).
+
+Criteria moved with the threshold skew at sf and fs
+   The first rail (VBE plus a strong-inversion NMOS diode) carried VTn at full weight.
+   Fix: VDET is a diode of the inverters' own PMOS unit (1/4 um) over two npn13G2 of
+   ten emitters, so abs(VTp) cancels at the crossing and VTn enters only through the
+   inverter NMOS chains of 1/11 um segments. The untrimmed spread over tt, ss, ff, sf
+   and fs fell from 14 to 24 C to about 6 C (low) and 9 C (high). After the 27 C trim
+   the errors are 0.6 / 2.9 C (typical), 2.1 / 0.6 C (slow), 5.4 / 2.9 C (fast),
+   3.1 / 4.4 C (sf) and 2.4 / 4.6 C (fs), low / high, schematic, criteria bench,
+   no mismatch. Typical and slow were run with an earlier stand-in for the cold
+   branch (hysteresis segments shortened to 0.13 um, which read a hysteresis of
+   -0.5 C at ss); the committed bench uses 10/1 um devices there.
+
+Rail diode wired as an off device
+   The first netlist of the new rail had the PMOS diode's source on RX and its drain
+   on VDET, so VDET was set by the inverters' load and moved 30 mV over 1.08 to
+   1.32 V (9 to 17 C of drift at ss). Fix: source and bulk on VDET, gate and drain on
+   RX; the drift is now 2 C.
+
+VCTAT load of the 1 um NMOS chains (open)
+   Strong-inversion NMOS segments 1 um wide need about 500 um2 of gate for each
+   inverter at 20 to 40 nA, several pF on VCTAT, and they draw a few nA of gate
+   current from it. At ss/1.08 V/-40 C VCTAT and VDET are then hundreds of mV from
+   their final values 8 us after PD falls (transient of kh_bias and kh_zone), so no
+   wake aid of the kind planned can settle them: the npn's small-signal time constant
+   alone is tens of microseconds. Narrow (0.3 um) segments cut the load fourfold but
+   widened the untrimmed spread to 15 to 18 C. Not solved.
