@@ -21,6 +21,10 @@ proc draw_rect {layer x1 y1 x2 y2} {
 }
 
 proc draw_via {layer x y} {
+    set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach metal [dict get $pads $layer] {
+        draw_rect $metal [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
     draw_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -51,7 +55,7 @@ set xmax 0.0
 
 proc draw_place_mos {kind name w l x y} {
     box values [draw_grid $x] [draw_grid $y] [draw_grid $x] [draw_grid $y]
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 gate_to_polycont 0.5
     units microns
     select clear; select cell $name
     return [box values]
@@ -166,21 +170,23 @@ foreach row $rows {
                 if {$pin eq "T"} { lappend row_pins [list up $net $tx $oy] } else { lappend row_pins [list up $net $bx $oy] }
             }
         } elseif {$dkind eq "npn"} {
-            select clear; select cell $inst
-            lassign [box values] x1 y1 x2 y2
-            set ox [expr {$x1 + 3.35}]
-            set oy [expr {$y1 + 3.33}]
+            # the kit cell's emitter label sits 5 nm below its origin
+            goto $inst/E
+            lassign [box values] ox oy
+            set oy [expr {$oy + 0.005}]
             foreach {pin net} $dpins {
                 switch $pin {
-                    C { set px [expr {$ox - 0.5}]; set py [expr {$oy + 1.13}]; draw_via via1 $px $py; lappend row_pins [list up $net $px $py] }
+                    C { set px [expr {$ox - 0.5}]; set py [expr {$oy + 1.16}]; draw_via via1 $px $py; lappend row_pins [list up $net $px $py] }
                     E { set px [expr {$ox + 0.5}]; set py [expr {$oy + 0.6}]; lappend row_pins [list up $net $px $py] }
-                    B { set px [expr {$ox + 0.5}]; set py [expr {$oy - 1.14}]; draw_via via1 $px $py; lappend row_pins [list down $net $px $py] }
+                    B { set px [expr {$ox + 0.5}]; set py [expr {$oy - 1.17}]; draw_via via1 $px $py; lappend row_pins [list down $net $px $py] }
                 }
             }
         } else {
             foreach {pin net} $dpins {
                 goto $inst/$pin
                 lassign [box values] px py
+                # Metal1 of a narrow source or drain is under its minimum area.
+                if {$pin ne "G"} { draw_rect metal1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.45}] }
                 lappend row_pins [list [expr {$pin eq "G" ? "down" : "up"}] $net $px $py]
             }
         }
@@ -217,6 +223,7 @@ foreach row $rows {
     set up_base [expr {$ring_top + $channel_clear}]
     set y [expr {$up_base + $pitch * ([llength $up_nets] + 1) + 0.6}]
 
+    if {[info exists env(KH_DEBUG)]} { puts "PINS $row_pins" }
     if {[info exists env(KH_DEBUG)]} { puts "ROW $rname gate $gate_base ring $ring_bottom $ring_top up $up_base next $y" }
     lappend channels [list $gate_base $down_nets $up_base $up_nets $row_pins]
 }
@@ -250,10 +257,10 @@ foreach ch $channels {
         lassign $p side net px py
         if {$side eq "up"} {
             set ty [track_y $up_base $up_nets $net $pitch]
-            draw_rect metal2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+            draw_rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
         } else {
             set ty [track_y $gate_base $down_nets $net $pitch]
-            draw_rect metal2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+            draw_rect metal2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
         }
         draw_via via2 $px $ty
         set key "$net $ty"
