@@ -1,13 +1,15 @@
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 PYTHON ?= python3
 YOSYS ?= yosys
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all test check clean
+.PHONY: all layout layout-png test check clean
 
-all: build/kayak_ctrl.spice
+all: build/kayak_ctrl.spice layout
 
 # CONTROLLER
 build/kayak_ctrl.json: rtl/kayak_ctrl.sv scripts/synth_ctrl.tcl
@@ -18,6 +20,26 @@ build/kayak_ctrl.json: rtl/kayak_ctrl.sv scripts/synth_ctrl.tcl
 build/kayak_ctrl.spice: build/kayak_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< --kit $(STDCELL)/spice/sg13g2_stdcell.spice --top kayak_ctrl \
 	  --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --wire-load 0_5k -o $@
+
+# ZONE CORE LAYOUT
+ZONE_SCHEMATIC := circuits/kh_zone.spice circuits/kh_ctat.spice circuits/kh_detector.spice
+
+layout: build/layout/kh_zone.gds
+
+build/kh_zone_table.tcl: $(ZONE_SCHEMATIC) layout/kh_zone_table.py
+	mkdir -p build
+	$(PYTHON) layout/kh_zone_table.py $(ZONE_SCHEMATIC) -o $@
+
+# Magic carries on after a script error, so the GDS is checked for instead of the exit code.
+build/layout/kh_zone.gds: build/kh_zone_table.tcl layout/kh_zone.tcl
+	KH_TABLE=$(abspath build/kh_zone_table.tcl) KH_OUT=$(abspath build/layout) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/kh_zone.tcl < /dev/null > build/kh_zone.magic.log 2>&1
+	@grep '^kh_zone: ' build/kh_zone.magic.log && test -s $@ || { tail -20 build/kh_zone.magic.log; exit 1; }
+
+# Committed picture of the layout; needs KLayout's Python module.
+layout-png: build/layout/kh_zone.gds layout/kh_zone_png.py
+	$(KLAYOUT_PYTHON) layout/kh_zone_png.py $< doc/kh_zone_layout.png
 
 test: build/kayak_ctrl.spice
 	$(PYTHON) -m pytest -q tests
@@ -31,4 +53,4 @@ check: test
 	done; exit $$status
 
 clean:
-	rm -rf build/kayak_ctrl.*
+	rm -rf build/kayak_ctrl.* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout

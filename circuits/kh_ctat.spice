@@ -12,7 +12,6 @@ XMD2 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XMD3 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XMD4 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XPU IBIAS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; gate line to VDD in power-down
-CWB IBIAS VSS 10f                                      ; gate line wire, estimated
 
 * CTAT UNITS
 * One unit stays on in every mode, the rest are switched at their drains so the gate line load never changes.
@@ -45,5 +44,4 @@ XSL VCTAT TLB DL VDD sg13_lv_pmos w=0.5u l=0.13u       ; on in TEST_LO
 * VCTAT is pulled to VSS in power-down. Held at VDD it would leak about 0.5 uA through the inverter gates at 85 C.
 XQ VCTAT VCTAT VSS VSS npn13G2 Nx=8                ; emitter count sets VCTAT near 0.55 V at 10 C
 XPDC VCTAT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; npn at zero bias in power-down
-CWC VCTAT VSS 10f                                      ; VCTAT wire, estimated
 .ends kh_ctat

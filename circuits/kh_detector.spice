@@ -13,7 +13,6 @@ XQSH VDET VDET SH VSS npn13G2 Nx=8                 ; VBE falls with temperature
 XNSH SH SH VSS VSS sg13_lv_nmos w=0.3u l=14u    ; strong inversion, VGS rises and cancels VBE
 XCDET VDET VSS cap_cmim w=6u l=6u                ; rail decoupling, small for wake-up
 XPDD VDET PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; rail to VSS in power-down, leakage would float it
-CWD VDET VSS 10f                                       ; rail wire, estimated
 
 * LO CRITERION TRIM DECODE
 * Each leg and each chain group has one switch with a decoded gate, so no node floats between two open switches.
@@ -124,7 +123,6 @@ XLOSN3 LOOUT LONG3 LON8 VSS sg13_lv_nmos w=0.3u l=0.13u   ; shorts 8 segments fo
 XLOSN2 LON8 LONG2 LON12 VSS sg13_lv_nmos w=0.3u l=0.13u
 XLOSN1 LON12 LONG1 LON14 VSS sg13_lv_nmos w=0.3u l=0.13u
 XLOSN0 LON14 LONG0 LON15 VSS sg13_lv_nmos w=0.3u l=0.13u
-CWLO LOOUT VSS 2f                                   ; output wire, estimated
 
 * LO CRITERION OUTPUT STAGE
 * The first stage runs from VDD through a starved IZONE copy, so it shifts the level and never loads VDET.
@@ -246,7 +244,6 @@ XHISN3 HIOUT HING3 HIN8 VSS sg13_lv_nmos w=0.3u l=0.13u   ; shorts 8 segments fo
 XHISN2 HIN8 HING2 HIN12 VSS sg13_lv_nmos w=0.3u l=0.13u
 XHISN1 HIN12 HING1 HIN14 VSS sg13_lv_nmos w=0.3u l=0.13u
 XHISN0 HIN14 HING0 HIN15 VSS sg13_lv_nmos w=0.3u l=0.13u
-CWHI HIOUT VSS 2f                                   ; output wire, estimated
 
 * HI CRITERION OUTPUT STAGE
 * The first stage runs from VDD through a starved IZONE copy, so it shifts the level and never loads VDET.

@@ -7,7 +7,6 @@ set pdk_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 # GRID AND PITCHES (um)
 set pitch 0.5          ;# M3 tracks and M4 trunks
-set half 0.1           ;# half a minimum wire or via
 set gap 0.6            ;# between devices in a row
 set inner 1.2          ;# ring centre line to the first device
 set ring_clear 0.9     ;# ring centre line to device bodies, top and bottom
@@ -37,18 +36,13 @@ cd $out
 gds readonly true
 gds read $pdk_gds
 load kh_zone -silent
-units microns
 snap internal
 units microns
-box values 0 0 0 0
 
 # DEVICES
 # Each device is placed, then its pins are found by their labels. Pins on the
 # up side (drain, source, collector, emitter, body) go to the channel above the
 # row, gates and bases to the channel below.
-set pins {}
-set up_tracks {}
-set row_boxes {}
 set count 0
 set y 0.0
 set xmax 0.0
@@ -139,7 +133,6 @@ foreach row $rows {
         set inst d$count
         lassign [draw_measure $kind $w $l] width height
         set bb [draw_place $kind $inst $w $l $x [expr {$centre - $height / 2.0}]]
-        if {[info exists env(KH_DEBUG)]} { puts "PLACED $rname $inst $dname $bb" }
         lappend placed [list $inst $kind $dpins]
         set x [expr {[lindex $bb 2] + $gap}]
         if {$kind eq "npn"} { set x [expr {$x + 0.4}] }
@@ -195,25 +188,23 @@ foreach row $rows {
     # guard ring: p+ in the substrate, n+ in the well of a PMOS row
     if {$kind eq "cap"} {
         set ring_top [expr {$ring_top - $ring_clear}]
-        set xmax [expr {max($xmax, $xr + 1.0)}]
     } else {
-    set gw [expr {$xr}]
-    set gh [expr {$ring_top - $ring_bottom}]
-    box values [draw_grid [expr {$gw / 2.0}]] [draw_grid [expr {($ring_top + $ring_bottom) / 2.0}]] [draw_grid [expr {$gw / 2.0}]] [draw_grid [expr {($ring_top + $ring_bottom) / 2.0}]]
-    if {$kind eq "pmos"} {
-        set ringpar [dict merge $sg13g2::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
-    } else {
-        set ringpar [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+        set middle [expr {($ring_top + $ring_bottom) / 2.0}]
+        box values [draw_grid [expr {$xr / 2.0}]] [draw_grid $middle] [draw_grid [expr {$xr / 2.0}]] [draw_grid $middle]
+        if {$kind eq "pmos"} {
+            set ringpar [dict merge $sg13g2::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
+        } else {
+            set ringpar [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+        }
+        sg13g2::guard_ring $xr [expr {$ring_top - $ring_bottom}] $ringpar
+        units microns
+        if {$kind eq "pmos"} {
+            draw_rect nwell -0.6 [expr {$ring_bottom - 0.6}] [expr {$xr + 0.6}] [expr {$ring_top + 0.6}]
+        }
+        draw_via via1 0.5 $ring_top
+        lappend row_pins [list up $body 0.5 $ring_top]
     }
-    sg13g2::guard_ring $gw $gh $ringpar
-    units microns
-    if {$kind eq "pmos"} {
-        draw_rect nwell -0.6 [expr {$ring_bottom - 0.6}] [expr {$xr + 0.6}] [expr {$ring_top + 0.6}]
-    }
-    draw_via via1 0.5 $ring_top
-    lappend row_pins [list up $body 0.5 $ring_top]
     set xmax [expr {max($xmax, $xr + 1.0)}]
-    }
 
     # channel above
     foreach p $row_pins {
@@ -223,8 +214,6 @@ foreach row $rows {
     set up_base [expr {$ring_top + $channel_clear}]
     set y [expr {$up_base + $pitch * ([llength $up_nets] + 1) + 0.6}]
 
-    if {[info exists env(KH_DEBUG)]} { puts "PINS $row_pins" }
-    if {[info exists env(KH_DEBUG)]} { puts "ROW $rname gate $gate_base ring $ring_bottom $ring_top up $up_base next $y" }
     lappend channels [list $gate_base $down_nets $up_base $up_nets $row_pins]
 }
 
@@ -285,7 +274,6 @@ foreach ch $channels {
     }
 }
 
-set index 0
 dict for {net trunk} $trunks {
     lassign $trunk tx lo hi
     if {$lo > $hi} { error "trunk $net reaches no channel" }
