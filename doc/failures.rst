@@ -215,3 +215,32 @@ Wake-up of the rail at -40 C (open)
    At ss/-40 C, VCTAT and VDET come within 1 % only 16.6 us after PD falls, against the
    8 us the controller allows before its first reading, and WARM glitches high 9 us
    after release.
+
+Zone core layout
+----------------
+
+Every port shorted to the substrate after a rebuild
+   The second build of the layout matched nothing: LVS found every port on the
+   substrate net. Magic loaded the kh_zone.mag left by the first build, and the
+   device generator, called again with an instance name that already existed, edited
+   that instance in place instead of placing a new one, so the devices stayed where
+   they were and the Metal2 stubs, drawn to the new rows, ran across other rows.
+   Fix: the script removes its output folder before it starts.
+
+Gate via too close to the drain via on short devices
+   With both contacts at the kit generator's spacing, a 0.13 um device has its gate
+   via and Metal2 pad within 0.13 um of its source and drain pads (M1.b, M2.b, V1.b,
+   846 Metal1 errors in all). Fix: the gate contact is drawn on the bottom side only,
+   0.5 um from the channel, and gate stubs leave downwards while source and drain
+   stubs leave upwards.
+
+Narrow source and drain under the Metal1 area
+   The generator's Metal1 on a 0.15 or 0.3 um wide source or drain is 0.063 um2,
+   under the 0.09 um2 of M1.d (532 errors). Fix: a 0.2 x 0.55 um Metal1 strip on
+   every source and drain pin.
+
+npn13G2 base via against the emitter plate
+   A via centred on the base strip of the kit's npn13G2 put its Metal2 pad 0.205 um
+   from the emitter's Metal2 plate (M2.b, 0.21 um). Fix: the collector and base vias
+   sit 30 nm further out, on the outer edge of their strips, with a Metal1 pad under
+   each.

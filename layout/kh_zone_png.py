@@ -21,7 +21,7 @@ LAYERS = [
 ]
 
 
-def render(gds, png, width, height, cell=None):
+def render(gds, png, height, cell=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -40,12 +40,13 @@ def render(gds, png, width, height, cell=None):
         props.fill_color = colour
         props.frame_color = colour
         props.dither_pattern = 0
-        props.transparent = True
+        props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
     box = top.dbbox()
+    width = max(100, round(height * box.width() / box.height()))
+    view.save_image(png, width, height)
     print(f"{png}: {top.name} {box.width():.1f} x {box.height():.1f} um")
 
 
@@ -54,10 +55,9 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default="kh_zone")
-    parser.add_argument("--width", type=int, default=800)
-    parser.add_argument("--height", type=int, default=800)
+    parser.add_argument("--height", type=int, default=900, help="pixels; the width follows the cell")
     args = parser.parse_args(argv)
-    render(args.gds, args.png, args.width, args.height, args.cell)
+    render(args.gds, args.png, args.height, args.cell)
 
 
 if __name__ == "__main__":
