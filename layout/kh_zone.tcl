@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kh_zone.tcl
-# with KH_TABLE (from layout/kh_zone_table.py) and KH_OUT (output folder) in the environment.
-
 source $env(KH_TABLE)
 set out $env(KH_OUT)
 set pdk_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Small PNG of the drawn zone core, rendered with KLayout from the built GDS."""
 
 import argparse
 import sys
@@ -51,7 +50,7 @@ def render(gds, png, height, cell=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Small PNG of a GDS cell, rendered by KLayout")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default="kh_zone")

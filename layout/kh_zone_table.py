@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Device table of the drawn zone core, written as Tcl for layout/kh_zone.tcl.
-
-The table is read from the schematic, so a changed netlist gives a changed
-table: every device of kh_zone lands in the first group whose pattern matches
-its flat name, and each group is cut into rows and ordered for matching.
-"""
 
 import argparse
 import math
@@ -17,6 +11,8 @@ MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 ROW_WIDTH_UM = 60.0
 
 # GROUPS
+# Every device of kh_zone lands in the first group whose kind, body and pattern
+# match it, so a changed netlist changes the table and not the script.
 # (name, kind, body, pattern, order, dummies)
 # order: centroid spreads every drain net of the group symmetrically along the
 # row, chain keeps the netlist order of a series string, plain keeps the netlist
@@ -224,7 +220,7 @@ def write_tcl(rows, ports, handle):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Device table of the drawn zone core, as Tcl for layout/kh_zone.tcl")
     parser.add_argument("schematic", nargs="+")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
