@@ -45,7 +45,7 @@ test: build/kayak_ctrl.spice
 	$(PYTHON) -m pytest -q tests
 
 # Whole check as CI runs it: unit tests, then every sign-off configuration.
-check: test
+check: test layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
