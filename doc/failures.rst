@@ -270,3 +270,10 @@ npn13G2 base via against the emitter plate
    from the emitter's Metal2 plate (M2.b, 0.21 um). Fix: the collector and base vias
    sit 30 nm further out, on the outer edge of their strips, with a Metal1 pad under
    each.
+
+Wiring capacitance of the first routing
+   At a 0.5 um track pitch the extracted core carried 6.5 pF of wiring, 1.12 pF of it
+   on VDET and 0.93 pF on VCTAT, against the 10 fF estimates, mostly coupling between
+   long parallel Metal3 tracks. Fix: a 1.0 um pitch, 4.4 pF in all (VDET 0.78 pF,
+   VCTAT 0.67 pF) at twice the area. 0.35 pF of what is left couples VCTAT to VDET,
+   the gates of the inverter legs to their own well, and is still open.

@@ -3,7 +3,7 @@ set out $env(KH_OUT)
 set pdk_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 # GRID AND PITCHES (um)
-set pitch 0.5          ;# M3 tracks and M4 trunks
+set pitch 1.0          ;# M3 tracks and M4 trunks, wide to cut coupling between long tracks
 set gap 0.6            ;# between devices in a row
 set inner 1.2          ;# ring centre line to the first device
 set ring_clear 0.9     ;# ring centre line to device bodies, top and bottom
