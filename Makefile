@@ -1,15 +1,17 @@
 PDK_ROOT ?= $(error PDK_ROOT is not set)
 PYTHON ?= python3
 YOSYS ?= yosys
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all test check clean crossings
+.PHONY: all layout layout-png test check clean crossings
 
 CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
 
-all: $(CONTROLLER)
+all: $(CONTROLLER) layout
 
 # CONTROLLER
 build/kayak_ctrl.json: rtl/kayak_ctrl.sv rtl/kayak_ctrl_core.sv rtl/kayak_ctrl_rail.v scripts/synth_ctrl.tcl
@@ -39,11 +41,31 @@ build/kayak_ctrl_core_cosim.so: build/kayak_ctrl_core_cosim.v rtl/kayak_ctrl_cor
 	cd build && ngspice -b vlnggen kayak_ctrl_core_cosim.v ../rtl/kayak_ctrl_core.sv > kayak_ctrl_cosim.vlnggen.log 2>&1
 	test -f $@ || { cat build/kayak_ctrl_cosim.vlnggen.log; exit 1; }
 
+# ZONE CORE LAYOUT
+ZONE_SCHEMATIC := circuits/kh_zone.spice circuits/kh_ctat.spice circuits/kh_detector.spice
+
+layout: build/layout/kh_zone.gds
+
+build/kh_zone_table.tcl: $(ZONE_SCHEMATIC) layout/kh_zone_table.py
+	mkdir -p build
+	$(PYTHON) layout/kh_zone_table.py $(ZONE_SCHEMATIC) -o $@
+
+# Magic carries on after a script error, so the GDS is checked for instead of the exit code.
+build/layout/kh_zone.gds: build/kh_zone_table.tcl layout/kh_zone.tcl
+	KH_TABLE=$(abspath build/kh_zone_table.tcl) KH_OUT=$(abspath build/layout) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/kh_zone.tcl < /dev/null > build/kh_zone.magic.log 2>&1
+	@grep '^kh_zone: ' build/kh_zone.magic.log && test -s $@ || { tail -20 build/kh_zone.magic.log; exit 1; }
+
+# Committed picture of the layout; needs KLayout's Python module.
+layout-png: build/layout/kh_zone.gds layout/kh_zone_png.py
+	$(KLAYOUT_PYTHON) layout/kh_zone_png.py $< doc/kh_zone_layout.png
+
 test: $(CONTROLLER)
 	$(PYTHON) -m pytest -q tests
 
 # Whole check as CI runs it: unit tests, then every sign-off configuration.
-check: test
+check: test layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
@@ -55,4 +77,4 @@ crossings: all
 	$(PYTHON) scripts/crossings.py --jobs 4
 
 clean:
-	rm -rf build/kayak_ctrl*
+	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout

@@ -16,7 +16,6 @@ XRQ1 RX RX VSS VSS npn13G2 Nx=10 selft=0   ; low current density keeps VDET unde
 XRQ2 RX RX VSS VSS npn13G2 Nx=10 selft=0
 XCDET VDET VSS cap_cmim w=6u l=6u   ; rail decoupling
 XPDD VDET PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; rail to VSS in power-down
-CWD VDET VSS 10f   ; rail wire, estimated
 
 * LO CRITERION TRIM DECODE
 * Bit 4 high opens extra segments (colder), low shorts base segments (warmer); one switch a group, so no node floats.
@@ -140,7 +139,6 @@ XLOSB3 LON33 LONG3 LON41 VSS sg13_lv_nmos w=0.5u l=0.13u   ; base segments, shor
 XLOSB2 LON41 LONG2 LON45 VSS sg13_lv_nmos w=0.5u l=0.13u
 XLOSB1 LON45 LONG1 LON47 VSS sg13_lv_nmos w=0.5u l=0.13u
 XLOSB0 LON47 LONG0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-CWLO LOOUT VSS 2f   ; output wire, estimated
 
 * LO CRITERION OUTPUT STAGE
 * The first stage runs from VDD through a starved IZONE copy, so it shifts the level and never loads VDET.
@@ -258,7 +256,6 @@ XHISB3 HIN33 HING3 HIN41 VSS sg13_lv_nmos w=0.5u l=0.13u   ; base segments, shor
 XHISB2 HIN41 HING2 HIN45 VSS sg13_lv_nmos w=0.5u l=0.13u
 XHISB1 HIN45 HING1 HIN47 VSS sg13_lv_nmos w=0.5u l=0.13u
 XHISB0 HIN47 HING0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-CWHI HIOUT VSS 2f   ; output wire, estimated
 
 * HI CRITERION OUTPUT STAGE
 * The first stage runs from VDD through a starved IZONE copy, so it shifts the level and never loads VDET.

@@ -305,7 +305,7 @@ Held error after a falling step at ss/-40 C (open)
    value when SAMPLE falls, so the buffer is still slewing at the hold edge; charge
    drawn by its input pair after the edge is the likely cause, not yet confirmed with a
    probe on VH.
-=======
+
 Zone core, second build
 -----------------------
 
@@ -358,3 +358,39 @@ VCTAT load of the 1 um NMOS chains (open)
    wake aid of the kind planned can settle them: the npn's small-signal time constant
    alone is tens of microseconds. Narrow (0.3 um) segments cut the load fourfold but
    widened the untrimmed spread to 15 to 18 C. Not solved.
+
+Zone core layout
+----------------
+
+Every port shorted to the substrate after a rebuild
+   The second build of the layout matched nothing: LVS found every port on the
+   substrate net. Magic loaded the kh_zone.mag left by the first build, and the
+   device generator, called again with an instance name that already existed, edited
+   that instance in place instead of placing a new one, so the devices stayed where
+   they were and the Metal2 stubs, drawn to the new rows, ran across other rows.
+   Fix: the script removes its output folder before it starts.
+
+Gate via too close to the drain via on short devices
+   With both contacts at the kit generator's spacing, a 0.13 um device has its gate
+   via and Metal2 pad within 0.13 um of its source and drain pads (M1.b, M2.b, V1.b,
+   846 Metal1 errors in all). Fix: the gate contact is drawn on the bottom side only,
+   0.5 um from the channel, and gate stubs leave downwards while source and drain
+   stubs leave upwards.
+
+Narrow source and drain under the Metal1 area
+   The generator's Metal1 on a 0.15 or 0.3 um wide source or drain is 0.063 um2,
+   under the 0.09 um2 of M1.d (532 errors). Fix: a 0.2 x 0.55 um Metal1 strip on
+   every source and drain pin.
+
+npn13G2 base via against the emitter plate
+   A via centred on the base strip of the kit's npn13G2 put its Metal2 pad 0.205 um
+   from the emitter's Metal2 plate (M2.b, 0.21 um). Fix: the collector and base vias
+   sit 30 nm further out, on the outer edge of their strips, with a Metal1 pad under
+   each.
+
+Wiring capacitance of the first routing
+   At a 0.5 um track pitch the extracted core carried 6.5 pF of wiring, 1.12 pF of it
+   on VDET and 0.93 pF on VCTAT, against the 10 fF estimates, mostly coupling between
+   long parallel Metal3 tracks. Fix: a 1.0 um pitch, 4.4 pF in all (VDET 0.78 pF,
+   VCTAT 0.67 pF) at twice the area. 0.35 pF of what is left couples VCTAT to VDET,
+   the gates of the inverter legs to their own well, and is still open.
