@@ -56,7 +56,7 @@ VPD PDS 0 0
 RPD PDS PD 10k
 
 * ZONE CORE, CONTROLLER INPUTS AS LOAD
-XZONE IZONE L4 L3 L2 L1 L0 H4 H3 H2 H1 H0 TL TH WARM HOT PD VDD 0 kh_zone
+XZONE IZONE L4 L3 L2 L1 L0 H4 H3 H2 H1 H0 TL TH PD WARM HOT PD VDD 0 kh_zone
 CWARM WARM 0 3f
 CHOT HOT 0 3f
 

@@ -31,17 +31,18 @@ RSRC VSRC VIN 10k
 
 * MACRO, ONE SUPPLY A BLOCK
 XCTRL CLK PD SAMPLE WARM HOT TEST TEST TRACK B_ON B_DUMP C_ON C_DUMP TEST_LO TEST_HI
-+ READY ZONE1 ZONE0 VDDD 0 kayak_ctrl
++ PRECHARGE READY ZONE1 ZONE0 VDDD 0 kayak_ctrl
 XSAMPLER VIN VH TRACK PD VDD_SAMPLER 0 kh_sampler
 XOTA VH VOUT VOUT IOTA PD VDD_OTA 0 kh_ota
 CWFB VOUT 0 15f
 XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD_BIAS 0 kh_bias
 XZONE IZONE TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM
-+ TEST_LO TEST_HI WARM HOT PD VDD_ZONE 0 kh_zone
++ TEST_LO TEST_HI PRECHARGE WARM HOT PD VDD_ZONE 0 kh_zone
 CWIOTA IOTA 0 10f
 CWIZONE IZONE 0 10f
 CWWARM WARM 0 5f
 CWHOT HOT 0 5f
+CWPRECHARGE PRECHARGE 0 5f
 CWTRACK TRACK 0 5f
 
 * DAC LOAD

@@ -1,4 +1,4 @@
-.subckt kh_ctat IBIAS VCTAT TEST_LO TEST_HI PD VDD VSS
+.subckt kh_ctat IBIAS VCTAT TEST_LO TEST_HI PRECHARGE PD VDD VSS
 
 * POWER-DOWN AND TEST CONTROL
 XPDP PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u        ; long to cut leakage
@@ -12,6 +12,11 @@ XMD2 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XMD3 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XMD4 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2.15u l=2u
 XPU IBIAS PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; gate line to VDD in power-down
+
+* WAKE AID
+* For the first two cycles after PD falls the controller pulls the gate line down through a few uA, so
+* every copy runs far above IZONE and the line, VCTAT and VDET start from near their working levels.
+XWAKE IBIAS PRECHARGE VSS VSS sg13_lv_nmos w=0.3u l=1u   ; long, caps the pull at a few uA
 
 * CTAT UNITS
 * One unit stays on in every mode, the rest are switched at their drains so the gate line load never changes.

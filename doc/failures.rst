@@ -359,6 +359,28 @@ VCTAT load of the 1 um NMOS chains (open)
    alone is tens of microseconds. Narrow (0.3 um) segments cut the load fourfold but
    widened the untrimmed spread to 15 to 18 C. Not solved.
 
+Macro held error of 241 mV at slow after the integration
+   The sign-off run of the integrated macro at ss/1.08 V/-40 C gave held_error 240.8 mV.
+   The zone core's gate line, pulled to VDD in power-down, took about 5 us to come down
+   on 22 nA, and VCTAT then charged its several pF of NMOS gate from 11 nA. VCTAT was
+   still 0.45 V, 0.18 V below its final value, 120 us after PD fell, so the detector read
+   hot and the controller moved the OTA to its lowest bias at -40 C. The buffer no longer
+   settled in the 2.5 us acquisition.
+
+   Fix: a wake aid. The controller holds the new PRECHARGE output high from the reset
+   release to its third clock edge (about 2.1 us), and a 0.3/1 um NMOS in kh_ctat pulls
+   the zone gate line down through a few uA while it is high. Every copy then runs far
+   above IZONE, so VCTAT, VDET and the line start near their working levels. In
+   benches/zone_wake.sp (kh_bias and kh_zone, schematic) the detector reads cold from 7 us
+   after PD falls at ss/1.08 V/-40 C and stays cold, against hot for the first 150 us
+   without the aid. A second pull-up of VCTAT to VDD during the aid was tried and changed
+   nothing there, so it was left out. In the macro (signoff sim macro, schematic, runs of
+   2026-12-22) the zone at READY is now cold at slow, with VCTAT and VDET 10.7 and 9.6 mV
+   low at the first reading, and held_error is 0.0166 / 0.0155 / 0.0586 mV at slow /
+   typical / fast with READY at 18.14 us at all three. At typical and fast the zone at
+   READY is hot, and the settling tail still reads warm (VCTAT 30 and 16 mV low at the
+   first reading). The debounce moves the zone in operation once the core has settled.
+
 Zone core layout
 ----------------
 

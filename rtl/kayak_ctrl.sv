@@ -13,6 +13,7 @@ module kayak_ctrl (
   output logic       C_DUMP,
   output logic       TEST_LO,
   output logic       TEST_HI,
+  output logic       PRECHARGE,
   output logic       READY,
   output logic [1:0] ZONE
 );
@@ -43,12 +44,13 @@ module kayak_ctrl (
   (* keep *) sg13g2_nor3_1 test_hi_gate (.Y(TEST_HI), .A(trim_test_1_n), .B(TRIM_TEST[0]), .C(PD));
 
   // CORE
-  logic core_leg_b, core_leg_c, core_ready;
+  logic core_leg_b, core_leg_c, core_precharge, core_ready;
   logic [1:0] core_zone;
 
   kayak_ctrl_core core (
     .clock, .reset_n, .sample(TRACK), .warm(WARM), .hot(HOT), .trim_test(TRIM_TEST),
-    .leg_b(core_leg_b), .leg_c(core_leg_c), .ready(core_ready), .zone(core_zone)
+    .leg_b(core_leg_b), .leg_c(core_leg_c), .precharge(core_precharge),
+    .ready(core_ready), .zone(core_zone)
   );
 
   // LEGS
@@ -56,6 +58,7 @@ module kayak_ctrl (
   kayak_ctrl_leg leg_c_pair (.select(core_leg_c), .PD, .on(C_ON), .dump(C_DUMP));
 
   // OUTPUT CLAMPS
+  (* keep *) sg13g2_nor2b_1 precharge_clamp (.Y(PRECHARGE), .A(PD), .B_N(core_precharge));
   (* keep *) sg13g2_nor2b_1 ready_clamp (.Y(READY), .A(PD), .B_N(core_ready));
   (* keep *) sg13g2_nor2b_1 zone_1_clamp (.Y(ZONE[1]), .A(PD), .B_N(core_zone[1]));
   (* keep *) sg13g2_nor2b_1 zone_0_clamp (.Y(ZONE[0]), .A(PD), .B_N(core_zone[0]));

@@ -8,6 +8,7 @@ module kayak_ctrl_core (
   input  logic [1:0] trim_test,
   output logic       leg_b,       // leg B onto the OTA
   output logic       leg_c,       // leg C onto the OTA
+  output logic       precharge,   // zone core wake aid
   output logic       ready,
   output logic [1:0] zone
 );
@@ -15,6 +16,7 @@ module kayak_ctrl_core (
   // WAKE-UP SCHEDULE (count after each clock edge while ready is low)
   // Cycles are counted from the first clock edge after the reset release, so ready rises
   // on the 19th edge, 18 to 19 us after the release at 1 MHz and never before VOUT is settled.
+  localparam logic [4:0] PRECHARGE_END = 5'd3; // zone core aid from reset to the third edge
   localparam logic [4:0] SETTLE_END = 5'd9;   // 2 synchroniser plus 6 detector cycles
   localparam logic [4:0] OTA_START  = 5'd11;
   localparam logic [4:0] OTA_END    = 5'd18;
@@ -113,6 +115,7 @@ module kayak_ctrl_core (
 
   // OUTPUTS
   assign leg_b = !zone_b_off;
+  assign precharge = !ready && count < PRECHARGE_END;
   assign leg_c = zone_c_on;
   assign zone  = search ? {hot_sync, warm_sync} : {zone_b_off, !zone_b_off && !zone_c_on};
 
