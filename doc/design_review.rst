@@ -140,3 +140,63 @@ design does about it and the test or run that covers it. A covering test marked
      - The criteria error is the larger of the rising and falling trip errors.
      - ``criteria`` reads both trip points, each on its own static hysteresis branch,
        because a dc sweep cannot follow the snap (exists).
+   * - 13
+     - The whole macro gave no figure at the slow corner: its operating point with PD high failed, and a run past it took over 100 minutes.
+     - blocking
+     - The controller's synchronous core runs through d_cosim as a Verilator model, with every kit cell that drives an analog net kept as transistors. The singular operating point came from nodes between two off devices, whose leakage lies below the solver's resolution; a 1 TOhm shunt on every node fixes it (doc/failures.rst).
+     - ``macro`` at typical, slow and fast (exists): held_error 0.0155 / 0.0166 / 0.0586 mV, about 5 minutes a corner on one core (schematic, signoff sim of 2026-12-22).
+   * - 14
+     - The macro bench took 35 to 60 minutes a corner.
+     - major
+     - As 13. Active power comes from a separate bench with the whole controller as transistor cells.
+     - ``power`` at typical and fast (exists; 17.5 minutes at typical). CI wall time is given in the closing record of each landing.
+   * - 15
+     - Power-down current failed at fast: 0.92 uA, 0.77 uA of it the controller's cells.
+     - blocking
+     - A header cuts the controller's rail in power-down and always-on cells hold its outputs low. The zone core's leak was traced device by device to trim inverters and output buffers; the trim decode now runs from a header and the buffers are pulled low in power-down (14.4 nA at ff/85 C, doc/failures.rst).
+     - ``powerdown`` at typical, slow and fast (exists).
+   * - 16
+     - The criteria left the trim range at sf and fs (untrimmed 11.7 to 24.2 C).
+     - blocking
+     - Second detector: the rail is derived from the crossing, a PMOS diode of the inverters' own unit over a divided VBE, so the PMOS threshold cancels.
+     - ``criteria`` at the five corners (exists). Nominal errors at sf and fs are met on an earlier state of the bench; the slow run stops before its end and the rows stay in signoff/pending.
+   * - 17
+     - The detector trips on its output stage, on the slow tail of the inverter's low level.
+     - major
+     - Output stage from VDD through a starved IZONE copy, with a diode that lifts its threshold to mid-rail of VDET.
+     - Output stage at half and double strength: not run yet. Criteria operating points without the transient fallback: not met at slow (signoff/pending).
+   * - 18
+     - The held value depended on the acquisition length (0.295 mV off the line at fast after the 30 us wake acquisition).
+     - major
+     - Boost-node leaks cut, so the boosted gate holds during long tracking. held_error counts every hold, the wake hold included.
+     - ``sampler`` row sampler_pedestal_shift (exists) and ``macro`` held_error over every hold (exists).
+   * - 19
+     - The zone rail settled after the controller read it at a cold wake-up, so a cold part could start in a warmer zone.
+     - major
+     - Wake aid (see 23). At ss/1.08 V/-40 C the zone at READY is cold and the detector stays cold afterwards.
+     - ``macro`` at slow prints zone_at_ready = 0 (exists, signoff sim of 2026-12-22).
+   * - 20
+     - Hot-corner power was twice the typical power.
+     - minor
+     - The power bench prints each block's supply current.
+     - ``power`` at fast: not rerun on the present circuits.
+   * - 21
+     - A rail of VBE plus a PMOS diode does not fit under 1.08 V at ss/-40 C.
+     - blocking
+     - Rail derived from the crossing over a divided VBE (second detector).
+     - ``criteria`` prints VDET at every corner (exists).
+   * - 22
+     - Narrow devices keep a corner-dependent threshold that no diode cancels.
+     - major
+     - One 1 um PMOS unit for the rail diode and both inverters, skew set by unit counts, NMOS segments 1 um wide.
+     - ``criteria`` at the five corners (exists; rows pending, see 16).
+   * - 23
+     - Waiting for the zone rail would push READY past 20 us.
+     - major
+     - Wake aid: the controller's PRECHARGE output is high from the reset release to the third clock edge, and a 0.3/1 um NMOS pulls the zone gate line down through a few uA, so every copy starts far above IZONE. READY stays at 18.14 us.
+     - ``macro`` at slow prints vctat_read_error_mv and vdet_read_error_mv (-10.7 and -9.6 mV) and zone_at_ready (exists); benches/zone_wake.sp (outside sign-off).
+   * - 24
+     - The switched controller rail's wake-up was simulated nowhere at slow.
+     - major
+     - The header, the rail and the reset-release cell are transistors in the macro bench, and the core's reset comes from that cell through a bridge.
+     - ``macro`` at slow prints rail_90_us 0.0016, reset_release_us 0.0096 and first_edge_us 0.138 (exists).
