@@ -381,6 +381,33 @@ Macro held error of 241 mV at slow after the integration
    READY is hot, and the settling tail still reads warm (VCTAT 30 and 16 mV low at the
    first reading). The debounce moves the zone in operation once the core has settled.
 
+Settling of VCTAT and VDET after PD falls
+   benches/zone_wake.sp (kh_bias and kh_zone, PD falls at 5 us, mid trim code, schematic,
+   signoff sim of 2026-12-22 through a scratch configuration) gives the errors 8 us after
+   PD falls and the reading of the detector:
+
+   ==================  ===========================  ===========================
+   Corner              Without the wake aid         With the wake aid
+   ==================  ===========================  ===========================
+   ss/1.08 V/-40 C     VCTAT -598, VDET -781 mV;    VCTAT -89, VDET -80 mV;
+                       reads hot until 150 us       reads cold from 7 us
+   tt/1.2 V/27 C       VCTAT -210, VDET +58 mV      VCTAT -36, VDET +7 mV;
+                                                    reads mid from 10 us
+   ff/1.32 V/85 C      VCTAT -43, VDET +29 mV       VCTAT -15, VDET +17 mV
+   ==================  ===========================  ===========================
+
+   The runs without the aid at typical and fast are from an earlier copy of the deck
+   (205 us long). Both nodes still finish their last millivolt on the npn's small-signal
+   time constant (tens of us at -40 C), so the reading at READY can be one zone warm at
+   typical; the debounce corrects it in operation.
+
+Criteria run stops at slow (open)
+   The nominal criteria run at slow (signoff sim, schematic, 2026-12-22) needs the
+   transient fallback for the first operating point of its first trimmed sweep at 85 C
+   and then stops at 10.75 C with "timestep too small" in the CTAT npn. A failed measure
+   leaves its default, so the log prints 1e9 for the low trip figures. Typical gives
+   2.1 C (low) and 4.9 C (high). Not fixed.
+
 Zone core layout
 ----------------
 
