@@ -15,53 +15,57 @@ settling when cold and stops wasting current when hot.
                   ^ TRACK                                 ^ IOTA        |
  IREF --[kh_bias: IREF diode, legs A B C steered at drains]+   VINN <----+
               ^ B_ON/B_DUMP, C_ON/C_DUMP   \--IZONE--[kh_zone: kh_ctat + kh_detector on VDET]--WARM, HOT
- CLK, SAMPLE, PD, TRIM_TEST --[kayak_ctrl, sg13g2 cells]--TRACK, legs, TEST_LO/HI, READY, ZONE[1:0]
+ CLK, SAMPLE, PD, TRIM_TEST --[kayak_ctrl, sg13g2 cells]--TRACK, legs, TEST_LO/HI, PRECHARGE, READY, ZONE[1:0]
 ```
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). The macro and power-down
-figures come from the whole macro with the controller as transistor-level kit cells.
-Each column comes from `signoff sim signoff/kayak_hold.toml BENCH --corner CORNER
---samples 0` runs of 2026-12-22 on these circuits (macro, powerdown, noise, stability,
-criteria); the mismatch figures from `--samples 20` at each corner.
+The figures below come from the clean-clone CI run of 2026-12-22 (`.ci/run`, which runs
+`signoff run` on both configurations). Every row of signoff/kayak_hold.toml simulates
+the schematic, with the controller's synchronous core through its Verilator model in the
+macro bench and as transistor-level kit cells in the power and power-down benches. The
+zone core is drawn (signoff/kh_zone.toml: DRC clean, LVS match, capacitance extracted),
+but the macro still simulates its schematic.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error (mV) | < 0.25 | 0.073 | not measured (open) | 0.071 |
-| power (uW) | < 10 at typical | 6.09 | not measured | 11.94 (stretch < 15) |
-| wake (us) | < 20 | 18.14 | not measured (open) | 18.14 |
-| ready_unsettled_us | 0 | 0 | not measured (open) | 0 |
-| powerdown_current at 85 C (uA) | < 0.5 | 0.144 | 0.017 | 0.920 (open) |
-| noise, estimate (uV) | < 150 | 124.7 | 106.4 | 139.6 |
-| phase margin cold / mid / hot (deg) | > 55 | 79.2 / 72.7 / 72.2 | 73.9 / 71.9 / 72.9 | 75.8 / 70.9 / 72.1 |
-| criterion_low after trim (C) | < 8 | 1.21 | 4.75 | 5.82 |
-| criterion_high after trim (C) | < 8 | 2.75 | 5.25 | 3.96 |
-| criterion drift over 1.08 to 1.32 V, low / high (C) | reported | 2.47 / 2.44 | 2.50 / 2.50 | 2.12 / 2.11 |
-| criteria with mismatch, 20 samples, low / high (C) | < 8 | 2.23 / 9.45, 20 samples (open) | 5.25 / 7.25 over 12 samples, 8 give no figure (open) | 6.80 / 7.23 over 19 samples, 1 flips at an end code (open) |
+| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0155 | 0.0166 | 0.0586 |
+| wake, READY after PD falls (us) | < 20 | 18.14 | 18.14 | 18.14 |
+| ready_unsettled_us | 0 | 0 | 0 | 0 |
+| zone at READY (0 cold, 2 hot) | | 2 | 0 | 2 |
+| power (uW) | < 10 at typical | 5.46 | not run | 12.06 (stretch < 15) |
+| powerdown_current at 85 C (uA) | < 0.5 | 0.039 | 0.0067 | 0.219 |
+| noise, estimate from .noise plus kT/C (uV) | < 150 | 124.8 | 106.5 | 143.5 |
+| phase margin cold / mid / hot (deg) | > 55 | 79.2 / 72.7 / 72.1 | 73.9 / 71.9 / 72.9 | 75.3 / 68.4 / 69.0 |
+| sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
+| zone_edges, worst of six cases (mV) | < 0.25 | 0.096 | 0.053 | 0.195 |
 
-The held error excludes the first hold after the 30 us wake-up acquisition, which
-is printed apart as `held_error_wake_mv` (0.135 mV typical, 0.295 mV fast), since
-the row is defined after a 2.5 us acquisition. The controller draws 0.47 uW of the
-typical power and 1.91 uW at fast. The criteria rows after trim are met at the three
-corners, but the detector's output stage switches on the slow tail of the inverter's
-low level, so the trim search is ill-conditioned: two typical mismatch samples land
-9.1 and 9.5 C off, and a 1 TOhm shunt on every node moves the typical high criterion
-from 2.75 to 7.91 C (`doc/failures.rst`). Rows still open, and the parts not built yet
-(the Python model, the controller's own bench, reset test and flow, the drawn zone core
-and the planted faults), are listed in `signoff/pending` with their reasons. The
-design failures met so far are in `doc/failures.rst`, and the design review in
-`doc/design_review.rst`.
+The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) gave these
+nominal errors in the same run, low / high: typical 2.12 / 4.87 C, fast 6.38 / 2.33 C,
+skew_sf 3.13 / 4.38 C and skew_fs 2.37 / 4.39 C. The slow run stopped in its first
+trimmed temperature sweep after printing 4.63 C for the high criterion, and the typical
+run needed ngspice's transient fallback for an operating point, so signoff takes no
+figure from either and both rows stay open. The 20-sample mismatch runs gave no figure
+in 22 of 100 runs. On the extracted core the criteria testbench still alters devices by
+their schematic names, so those rows are open as well.
+
+The controller draws 0.58 uW of the typical power and 1.98 uW at fast. At typical and
+fast the zone at READY is hot, because VCTAT still settles from below when the detector
+is first read, and the debounce moves the zone in operation. Rows still open, and the
+parts not built yet (the Python model, the controller's own bench, reset test and flow,
+two of the planted faults and the datasheet), are listed in `signoff/pending` with
+their reasons. The design failures met so far are in `doc/failures.rst`, and the design
+review in `doc/design_review.rst`.
 
 ## Blocks
 
 | Cell | Contents |
 |---|---|
-| kh_sampler | bootstrapped NMOS switch (0.8/0.13 um) with its clock booster, 0.5 pF boost and 4 pF hold capacitors (cap_cmim) |
+| kh_sampler | bootstrapped NMOS switch (0.8/0.13 um) with its clock booster, 1 pF boost and 4 pF hold capacitors (cap_cmim) |
 | kh_ota | PMOS-input folded cascode with a slew boost, class-AB output, Cc 2 x 1.1 pF with the zero cancelled, unity-gain follower into 2 pF |
 | kh_bias | IREF diode, legs A (2 x IREF), B (2 x IREF) and C (8 x IREF) steered at their drains, IZONE output (1 x IREF) |
-| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 7.1 and 1/9) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters) |
-| kayak_ctrl | SystemVerilog controller, 15 flip-flops, synthesised to 115 sg13g2 cells and simulated as transistors |
+| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 7.1 and 1/9) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters), and a wake aid that pulls the zone gate line down while PRECHARGE is high |
+| kayak_ctrl | SystemVerilog controller, 15 flip-flops on a rail switched off in power-down, synthesised to sg13g2 cells; its output cells, header and reset release are always transistors in simulation |
 
 The OTA bias is 2, 4 or 12 x IREF into the OTA (hot, mid, cold), IREF being the chip's
 reference current, 100 nA at 27 C. The benches model it as
