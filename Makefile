@@ -73,8 +73,10 @@ check: test layout
 	done; exit $$status
 
 # Off-corner crossings, once and outside CI; writes doc/crossings.rst.
+CROSSINGS_RUNS ?= build/crossings
+
 crossings: all
-	$(PYTHON) scripts/crossings.py --jobs 4
+	$(PYTHON) scripts/crossings.py --jobs 2 --folder $(CROSSINGS_RUNS)
 
 clean:
 	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout

@@ -1,0 +1,4 @@
+[[corner]]
+name = "no_temp"
+process = "tt"
+vdd = 1.2
