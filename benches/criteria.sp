@@ -2,12 +2,8 @@ criteria: one-point trim search at 27 C, then trip points over temperature and s
 .include ../circuits/kh_bias.spice
 
 * SUPPLIES AND REFERENCE
-* Every analysis below starts from a reset netlist, since one started from the last solution can stall.
-.param dsup=0 tlo=0 thi=0 bl4=0 bl3=0 bl2=0 bl1=0 bl0=0 bh4=0 bh3=0 bh2=0 bh1=0 bh0=0
-VSUP VS 0 {vdd}
-VSTEP VDD VS {dsup}
-VSUPB VSB 0 {vdd}
-VSTEPB VDDB VSB {dsup}
+VSUP VDD 0 {vdd}
+VSUPB VDDB 0 {vdd}
 EHALF HALF 0 VDD 0 0.5
 BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
@@ -24,18 +20,23 @@ VIOTA IOTA 0 0.7
 XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDDB 0 kh_bias
 
 * TRIM CODES
-* Codes are set bit by bit from the control section. Positions 0 to 30 stand for codes -15 to +15,
-* the order in which the criterion moves from cold to warm.
-VL4 L4S 0 {vdd*bl4}
-VL3 L3S 0 {vdd*bl3}
-VL2 L2S 0 {vdd*bl2}
-VL1 L1S 0 {vdd*bl1}
-VL0 L0S 0 {vdd*bl0}
-VH4 H4S 0 {vdd*bh4}
-VH3 H3S 0 {vdd*bh3}
-VH2 H2S 0 {vdd*bh2}
-VH1 H1S 0 {vdd*bh1}
-VH0 H0S 0 {vdd*bh0}
+* VCLO and VCHI hold a code position, 0 to 30 for codes -15 to +15, in the order in which the criterion
+* moves from cold to warm. The pattern sources turn it into sign and magnitude bits, so a search is one
+* dc sweep of the position.
+VCLO CLO 0 15
+VCHI CHI 0 15
+BMLO MLO 0 V=floor(abs(v(clo)-15)+0.5)
+BMHI MHI 0 V=floor(abs(v(chi)-15)+0.5)
+BL4 L4S 0 V={vdd}*u(14.5-v(clo))
+BL3 L3S 0 V={vdd}*floor(v(mlo)/8+0.01)
+BL2 L2S 0 V={vdd}*(floor(v(mlo)/4+0.01)-2*floor(v(mlo)/8+0.01))
+BL1 L1S 0 V={vdd}*(floor(v(mlo)/2+0.01)-2*floor(v(mlo)/4+0.01))
+BL0 L0S 0 V={vdd}*(v(mlo)-2*floor(v(mlo)/2+0.01))
+BH4 H4S 0 V={vdd}*u(14.5-v(chi))
+BH3 H3S 0 V={vdd}*floor(v(mhi)/8+0.01)
+BH2 H2S 0 V={vdd}*(floor(v(mhi)/4+0.01)-2*floor(v(mhi)/8+0.01))
+BH1 H1S 0 V={vdd}*(floor(v(mhi)/2+0.01)-2*floor(v(mhi)/4+0.01))
+BH0 H0S 0 V={vdd}*(v(mhi)-2*floor(v(mhi)/2+0.01))
 RL4 L4S L4 10k
 RL3 L3S L3 10k
 RL2 L2S L2 10k
@@ -48,9 +49,9 @@ RH1 H1S H1 10k
 RH0 H0S H0 10k
 
 * TEST AND POWER-DOWN
-VTL TLS 0 {tlo}
+ETL TLS 0 VDD 0 0
 RTL TLS TL 10k
-VTH THS 0 {thi}
+ETH THS 0 VDD 0 0
 RTH THS TH 10k
 VPD PDS 0 0
 RPD PDS PD 10k
@@ -61,704 +62,343 @@ CWARM WARM 0 3f
 CHOT HOT 0 3f
 
 * SOLVER
-* A first guess near the working point lets Newton converge without gmin stepping.
+* Newton from the first guess alone never converges on this netlist, so every operating point goes
+* straight to gmin stepping.
+.option noopiter
 .nodeset v(xzone.vctat)=0.55 v(xzone.xdet.vdet)=0.85 v(xzone.xdet.rx)=0.52
 
 .control
 save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
 set ok = 1
 
-* NOMINAL SUPPLY
-op
-let vnom = v(vdd)
-set vnom = "$&vnom"
-
 * HYSTERESIS BRANCHES
 * A dc sweep cannot follow the snap at a trip, so each trip is read on its static branch, with the
 * hysteresis switch scaled to nothing. The warm branch keeps the hysteresis segments in the chain and
-* gives the falling trip and the searches; the cold branch turns those segments into 10/1 um devices
+* gives the falling trip and the searches. The cold branch turns those segments into 10/1 um devices
 * (a short, without the gate leakage a larger multiplier would add to VCTAT) and gives the rising trip.
-* Temperature sweeps run from hot to cold, each point starting from the one before, in 0.25 C steps
-* where a trip sets a row. A sweep started near a trip can fail its first operating point.
-* The searches bisect the code range, since the detector output is monotonic in the code; the
-* first code that drops the output is kept, as the stepwise search on the chip would find it.
+* Every analysis starts from a reset netlist. Started from the last solution, the CTAT and rail diodes
+* can settle 30 to 50 mV away from a fresh operating point at the same temperature and supply.
 
-* LOW CRITERION SEARCH
-alterparam tlo = $vnom
-let c = 0
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-op
-let w = v(warm) - v(half)
-set wfirst = "$&w"
-let c = 30
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-op
-let w = v(warm) - v(half)
-set wlast = "$&w"
-let w = v(xzone.vctat)
-set vtestlo = "$&w"
-set poslo = 15
-if $wfirst < 0
-  echo "low criterion search: no flip, cold at the first code"
-  set ok = 0
-else
-  if $wlast > 0
-    echo "low criterion search: no flip, trim range exhausted"
-    set ok = 0
-  else
-    set codelow = 0
-    set codehigh = 30
-    repeat 5
-      let w = $codehigh - $codelow
-      if w > 1
-        let w = floor(($codelow + $codehigh)/2)
-        set codemid = "$&w"
-let c = $codemid
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-op
-        if v(warm) < v(half)
-          set codehigh = $codemid
-          let w = v(xzone.vctat)
-          set vtestlo = "$&w"
-        else
-          set codelow = $codemid
-        end
+* SEARCHES
+* Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). The searches bisect the
+* code positions, since the output is monotonic in the code, and keep the first position that drops
+* the output, as the stepwise search on the chip finds it. An end position is simulated only when
+* the bisection stops next to it.
+set pos1 = 15
+set pos2 = 15
+set vtest1 = 0
+set vtest2 = 0
+foreach crit 1 2
+  set low = 0
+  set high = 30
+  repeat 5
+    let w = $high - $low
+    if w > 1
+      let w = floor(($low + $high)/2)
+      set middle = "$&w"
+      reset
+      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
+      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+      if $crit = 1
+        alter etl gain = 1
+        alter vclo dc = $middle
+      else
+        alter eth gain = 1
+        alter vchi dc = $middle
+      end
+      op
+      if $crit = 1
+        let d = v(warm) - v(half)
+      else
+        let d = v(hot) - v(half)
+      end
+      if d < 0
+        set high = $middle
+        let w = v(xzone.vctat)
+        set vtest$crit = "$&w"
+      else
+        set low = $middle
       end
     end
-    set poslo = $codehigh
-    if $codehigh > 29
-      echo "low criterion search: flip at the end code"
+  end
+  let vnom = v(vdd)
+  set vnom = "$&vnom"
+  set pos$crit = $high
+  if $low = 0
+    reset
+    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
+    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+    if $crit = 1
+      alter etl gain = 1
+      alter vclo dc = 0
+    else
+      alter eth gain = 1
+      alter vchi dc = 0
+    end
+    op
+    if $crit = 1
+      let d = v(warm) - v(half)
+    else
+      let d = v(hot) - v(half)
+    end
+    if d < 0
+      echo "criterion $crit search: no flip, cold at the first code"
       set ok = 0
     end
   end
-end
-alterparam tlo = 0
-
-* HIGH CRITERION SEARCH
-alterparam thi = $vnom
-let c = 0
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-op
-let w = v(hot) - v(half)
-set wfirst = "$&w"
-let c = 30
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-op
-let w = v(hot) - v(half)
-set wlast = "$&w"
-let w = v(xzone.vctat)
-set vtesthi = "$&w"
-set poshi = 15
-if $wfirst < 0
-  echo "high criterion search: no flip, cold at the first code"
-  set ok = 0
-else
-  if $wlast > 0
-    echo "high criterion search: no flip, trim range exhausted"
+  if $high = 30
+    reset
+    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
+    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+    if $crit = 1
+      alter etl gain = 1
+      alter vclo dc = 30
+    else
+      alter eth gain = 1
+      alter vchi dc = 30
+    end
+    op
+    if $crit = 1
+      let d = v(warm) - v(half)
+    else
+      let d = v(hot) - v(half)
+    end
+    if d > 0
+      echo "criterion $crit search: no flip, trim range exhausted"
+    else
+      echo "criterion $crit search: flip at the end code"
+      let w = v(xzone.vctat)
+      set vtest$crit = "$&w"
+    end
     set ok = 0
-  else
-    set codelow = 0
-    set codehigh = 30
-    repeat 5
-      let w = $codehigh - $codelow
-      if w > 1
-        let w = floor(($codelow + $codehigh)/2)
-        set codemid = "$&w"
-let c = $codemid
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-op
-        if v(hot) < v(half)
-          set codehigh = $codemid
-          let w = v(xzone.vctat)
-          set vtesthi = "$&w"
-        else
-          set codelow = $codemid
-        end
-      end
-    end
-    set poshi = $codehigh
-    if $codehigh > 29
-      echo "high criterion search: flip at the end code"
-      set ok = 0
-    end
   end
 end
-alterparam thi = 0
 
-* UNTRIMMED TRIP POINTS
-let c = 15
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = 15
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[l] = 1e-6
-dc temp 100 -42 -4
-let lt = 1e9
-let ht = 1e9
-meas dc lt when v(warm)=v(half) fall=1
-meas dc ht when v(hot)=v(half) fall=1
-set lur = "$&lt"
-set hur = "$&ht"
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-dc temp 100 -42 -4
-let lt = 1e9
-let ht = 1e9
-meas dc lt when v(warm)=v(half) fall=1
-meas dc ht when v(hot)=v(half) fall=1
-set luf = "$&lt"
-set huf = "$&ht"
-
-* TRIMMED TRIP POINTS AT EACH SUPPLY
-let c = $poslo
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = $poshi
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-foreach tag 1 2 3
+* TRIP POINTS
+* Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V and 1.32 V, 5 and 6 one code
+* below and above the found ones, 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.
+* A sweep runs from hot to cold, each point starting from the one before. A trip is read where the
+* output first falls through half the supply, linearly between the two points around it. Each sweep
+* starts four steps early and those points are not read, because at slow the points just after the
+* first operating point can settle on a false state of the output stage (HOT low for one or two
+* points, then high again). The error
+* rows rest on sweep 2 in 0.25 C steps, the others on 0.5 C steps; 4 C steps serve where a trip
+* only has to be found.
+foreach run 1 2 3 4 5 6 7 8
+  set start = 75
+  set stop = -10
+  set step = 0.25
   set supply = $vnom
-  if $tag = 2
+  set code1 = $pos1
+  set code2 = $pos2
+  set branches = 2
+  if $run = 1
+    set start = 100
+    set stop = -42
+    set step = 4
+    set code1 = 15
+    set code2 = 15
+    set branches = 3
+  end
+  if $run = 3
     set supply = 1.08
+    set stop = -42
+    set step = 0.5
   end
-  if $tag = 3
+  if $run = 4
     set supply = 1.32
+    set start = 85
+    set step = 0.5
   end
-  set tstep = 1
-  if $tag = 1
-    set tstep = 0.25
+  if $run = 5
+    let c = $pos1 - 1
+    set code1 = "$&c"
+    let c = $pos2 - 1
+    set code2 = "$&c"
+    set branches = 1
+    set start = 70
+    set stop = 0
+    set step = 0.5
   end
-  let step = $supply - $vnom
-  alterparam dsup = $&step
-  reset
-  save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[l] = 1e-6
-  dc temp 85 -42 -$tstep
-  let lt = 1e9
-  let ht = 1e9
-  meas dc lt when v(warm)=v(half) fall=1
-  meas dc ht when v(hot)=v(half) fall=1
-  set lr$tag = "$&lt"
-  set hr$tag = "$&ht"
-  reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-  dc temp 85 -42 -$tstep
-  let lt = 1e9
-  let ht = 1e9
-  meas dc lt when v(warm)=v(half) fall=1
-  meas dc ht when v(hot)=v(half) fall=1
-  set lf$tag = "$&lt"
-  set hf$tag = "$&ht"
-  let vda = 0
-  let vdb = 0
-  let vdd10 = 0
-  let vdd55 = 0
-  if $tag = 1
-    meas dc vdd10 find v(xzone.xdet.vdet) at=10
-    meas dc vdd55 find v(xzone.xdet.vdet) at=55
-    let lcv1 = 0
-    let lcv2 = 0
-    let hcv1 = 0
-    let hcv2 = 0
-    let vcl = 0
-    let vclf = 0
-    let vchf = 0
-    meas dc lcv1 find v(xzone.vctat) at=5
-    meas dc lcv2 find v(xzone.vctat) at=15
-    meas dc hcv1 find v(xzone.vctat) at=50
-    meas dc hcv2 find v(xzone.vctat) at=60
-    meas dc vcl find v(xzone.vctat) at=10
-    meas dc vclf find v(xzone.vctat) at=$&lt
-    meas dc vchf find v(xzone.vctat) at=$&ht
-    set vd10 = "$&vdd10"
-    set vd55 = "$&vdd55"
-    let sl = (lcv2 - lcv1)/10
-    let sh = (hcv2 - hcv1)/10
-    set ctslo = "$&sl"
-    set ctshi = "$&sh"
-    set vcl = "$&vcl"
-    set vclf = "$&vclf"
-    set vchf = "$&vchf"
+  if $run = 6
+    let c = $pos1 + 1
+    set code1 = "$&c"
+    let c = $pos2 + 1
+    set code2 = "$&c"
+    set branches = 1
+    set start = 70
+    set stop = 0
+    set step = 0.5
   end
-  if $tag = 2
-    meas dc vda find v(xzone.xdet.vdet) at=-40
-    meas dc vdb find v(xzone.xdet.vdet) at=-30
-    set vdcold = "$&vda"
-    let sl = (vdb - vda)/10
-    set vdcoldsl = "$&sl"
+  if $run > 6
+    set start = 100
+    set stop = -42
+    set step = 4
+    set code1 = 0
+    set code2 = 0
+    set branches = 3
   end
-  if $tag = 3
-    meas dc vda find v(xzone.xdet.vdet) at=85
-    meas dc vdb find v(xzone.xdet.vdet) at=75
-    set vdhot = "$&vda"
-    let sl = (vda - vdb)/10
-    set vdhotsl = "$&sl"
+  if $run = 8
+    set code1 = 30
+    set code2 = 30
   end
-end
-alterparam dsup = 0
+  foreach branch 1 2
+    set skip = 0
+    if $branches = 1
+      if $branch = 2
+        set skip = 1
+      end
+    end
+    if $branches = 3
+      if $branch = 1
+        set skip = 1
+      end
+    end
+    if $skip = 0
+      reset
+      save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
+      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
+      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+      alter vclo dc = $code1
+      alter vchi dc = $code2
+      alter vsup dc = $supply
+      alter vsupb dc = $supply
+      set width = 1e-6
+      set length = 11e-6
+      if $branch = 1
+        set width = 10e-6
+        set length = 1e-6
+      end
+      alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[l] = $length
+      let first = $start + 4*$step
+      set first = "$&first"
+      dc temp $first $stop -$step
+      foreach out 1 2
+        if $out = 1
+          let d = v(warm) - v(half)
+        else
+          let d = v(hot) - v(half)
+        end
+        let n = length(d)
+        let k = 5
+        let x = -1
+        while k < n
+          if d[k] < 0
+            if d[k-1] >= 0
+              let x = k - 1 + d[k-1]/(d[k-1] - d[k])
+              break
+            end
+          end
+          let k = k + 1
+        end
+        let trip = 1e9
+        if x >= 0
+          let trip = $first - $step*x
+        end
+        set trip$out$run$branch = "$&trip"
 
-* STEP AROUND THE FOUND CODES
-let c = $poslo - 1
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = $poshi - 1
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[l] = 1e-6
-dc temp 85 -20 -0.25
-let lt = 1e9
-let ht = 1e9
-meas dc lt when v(warm)=v(half) fall=1
-meas dc ht when v(hot)=v(half) fall=1
-set lrdn = "$&lt"
-set hrdn = "$&ht"
-let c = $poslo + 1
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = $poshi + 1
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[l] = 1e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[w] = 10e-6
-alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[l] = 1e-6
-dc temp 85 -20 -0.25
-let lt = 1e9
-let ht = 1e9
-meas dc lt when v(warm)=v(half) fall=1
-meas dc ht when v(hot)=v(half) fall=1
-set lrup = "$&lt"
-set hrup = "$&ht"
+* VCTAT at the trip, for the crossing's slope
+        let vc = v(xzone.vctat)
+        let w = 0
+        if x >= 0
+          let a = floor(x)
+          let w = vc[a] + (x - a)*(vc[a+1] - vc[a])
+        end
+        set vtrip$out$run$branch = "$&w"
+      end
 
-* RANGE AT THE END CODES
-let c = 0
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
+* Rail, CTAT and core current on the warm branch
+      if $run = 2
+        if $branch = 2
+          let vd = v(xzone.xdet.vdet)
+          let vc = v(xzone.vctat)
+          let is = -i(vsup)*1e6
+          let vd10 = vd[4 + (75 - 10)/0.25]
+          let vd55 = vd[4 + (75 - 55)/0.25]
+          let ctslo = (vc[4 + (75 - 15)/0.25] - vc[4 + (75 - 5)/0.25])/10
+          let ctshi = (vc[4 + (75 - 60)/0.25] - vc[4 + (75 - 50)/0.25])/10
+          let vcl = vc[4 + (75 - 10)/0.25]
+          let icore = is[4 + (75 - 27)/0.25]
+          set vd10 = "$&vd10"
+          set vd55 = "$&vd55"
+          set ctslo = "$&ctslo"
+          set ctshi = "$&ctshi"
+          set vcl = "$&vcl"
+          set icore = "$&icore"
+        end
+      end
+      if $run = 3
+        if $branch = 2
+          let vd = v(xzone.xdet.vdet)
+          let vdcold = vd[4 + (75 + 40)/0.5]
+          let vdcoldsl = (vd[4 + (75 + 30)/0.5] - vdcold)/10
+          set vdcold = "$&vdcold"
+          set vdcoldsl = "$&vdcoldsl"
+        end
+      end
+      if $run = 4
+        if $branch = 2
+          let vd = v(xzone.xdet.vdet)
+          let vdhot = vd[4]
+          let vdhotsl = (vdhot - vd[4 + 10/0.5])/10
+          set vdhot = "$&vdhot"
+          set vdhotsl = "$&vdhotsl"
+        end
+      end
+    end
+  end
 end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = 0
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-dc temp 90 -38 -4
-let lt = 1e9
-let ht = 1e9
-meas dc lt when v(warm)=v(half) fall=1
-meas dc ht when v(hot)=v(half) fall=1
-set lfcold = "$&lt"
-set hfcold = "$&ht"
-let c = 30
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = 30
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-dc temp 90 -38 -4
-let lt = 1e9
-let ht = 1e9
-meas dc lt when v(warm)=v(half) fall=1
-meas dc ht when v(hot)=v(half) fall=1
-set lfwarm = "$&lt"
-set hfwarm = "$&ht"
-
-* CORE CURRENT AT THE RUN TEMPERATURE
-let c = $poslo
-set poslonow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bl4 = $&s
-alterparam bl3 = $&b3
-alterparam bl2 = $&b2
-alterparam bl1 = $&b1
-alterparam bl0 = $&b0
-let c = $poshi
-set poshinow = "$&c"
-let m = abs(c - 15)
-let s = 0
-if c < 14.5
-  let s = 1
-end
-let b3 = floor(m/8)
-let b2 = floor(m/4) - 2*floor(m/8)
-let b1 = floor(m/2) - 2*floor(m/4)
-let b0 = m - 2*floor(m/2)
-alterparam bh4 = $&s
-alterparam bh3 = $&b3
-alterparam bh2 = $&b2
-alterparam bh1 = $&b1
-alterparam bh0 = $&b0
-reset
-op
-let icore = -i(vsup)*1e6
-set icore = "$&icore"
 
 * FIGURES
-* Larger of two is (a+b+|a-b|)/2.
-let low_code = $poslo - 15
-let high_code = $poshi - 15
-let low_rise_c = $lr1
-let low_fall_c = $lf1
-let high_rise_c = $hr1
-let high_fall_c = $hf1
-let a = abs($lur - 10)
-let b = abs($luf - 10)
-let low_untrimmed_c = (a + b + abs(a - b))/2
-let a = abs($hur - 55)
-let b = abs($huf - 55)
-let high_untrimmed_c = (a + b + abs(a - b))/2
-let low_hysteresis_c = $lr1 - $lf1
-let high_hysteresis_c = $hr1 - $hf1
-let low_step_c = ($lrup - $lrdn)/2
-let high_step_c = ($hrup - $hrdn)/2
-let low_trim_cold_c = $lfcold
-let low_trim_warm_c = $lfwarm
-let high_trim_cold_c = $hfcold
-let high_trim_warm_c = $hfwarm
-let spread = vector(4)
-let spread[0] = ($lr1 + $lr2 + abs($lr1 - $lr2))/2
-let spread[0] = (spread[0] + $lr3 + abs(spread[0] - $lr3))/2
-let spread[1] = ($lr1 + $lr2 - abs($lr1 - $lr2))/2
-let spread[1] = (spread[1] + $lr3 - abs(spread[1] - $lr3))/2
-let spread[2] = ($lf1 + $lf2 + abs($lf1 - $lf2))/2
-let spread[2] = (spread[2] + $lf3 + abs(spread[2] - $lf3))/2
-let spread[3] = ($lf1 + $lf2 - abs($lf1 - $lf2))/2
-let spread[3] = (spread[3] + $lf3 - abs(spread[3] - $lf3))/2
-let a = spread[0] - spread[1]
-let b = spread[2] - spread[3]
+* Trip names: trip, output (1 WARM, 2 HOT), sweep, branch. Larger of two is (a+b+|a-b|)/2.
+let low_code = $pos1 - 15
+let high_code = $pos2 - 15
+let low_untrimmed_c = $trip112 - 10
+let high_untrimmed_c = $trip212 - 55
+let low_rise_c = $trip121
+let low_fall_c = $trip122
+let high_rise_c = $trip221
+let high_fall_c = $trip222
+let low_hysteresis_c = $trip121 - $trip122
+let high_hysteresis_c = $trip221 - $trip222
+let low_step_c = ($trip161 - $trip151)/2
+let high_step_c = ($trip261 - $trip251)/2
+let low_trim_cold_c = $trip172
+let low_trim_warm_c = $trip182
+let high_trim_cold_c = $trip272
+let high_trim_warm_c = $trip282
+let hi = ($trip121 + $trip131 + abs($trip121 - $trip131))/2
+let hi = (hi + $trip141 + abs(hi - $trip141))/2
+let lo = ($trip121 + $trip131 - abs($trip121 - $trip131))/2
+let lo = (lo + $trip141 - abs(lo - $trip141))/2
+let a = hi - lo
+let hi = ($trip122 + $trip132 + abs($trip122 - $trip132))/2
+let hi = (hi + $trip142 + abs(hi - $trip142))/2
+let lo = ($trip122 + $trip132 - abs($trip122 - $trip132))/2
+let lo = (lo + $trip142 - abs(lo - $trip142))/2
+let b = hi - lo
 let low_drift_c = (a + b + abs(a - b))/2
-let spread[0] = ($hr1 + $hr2 + abs($hr1 - $hr2))/2
-let spread[0] = (spread[0] + $hr3 + abs(spread[0] - $hr3))/2
-let spread[1] = ($hr1 + $hr2 - abs($hr1 - $hr2))/2
-let spread[1] = (spread[1] + $hr3 - abs(spread[1] - $hr3))/2
-let spread[2] = ($hf1 + $hf2 + abs($hf1 - $hf2))/2
-let spread[2] = (spread[2] + $hf3 + abs(spread[2] - $hf3))/2
-let spread[3] = ($hf1 + $hf2 - abs($hf1 - $hf2))/2
-let spread[3] = (spread[3] + $hf3 - abs(spread[3] - $hf3))/2
-let a = spread[0] - spread[1]
-let b = spread[2] - spread[3]
+let hi = ($trip221 + $trip231 + abs($trip221 - $trip231))/2
+let hi = (hi + $trip241 + abs(hi - $trip241))/2
+let lo = ($trip221 + $trip231 - abs($trip221 - $trip231))/2
+let lo = (lo + $trip241 - abs(lo - $trip241))/2
+let a = hi - lo
+let hi = ($trip222 + $trip232 + abs($trip222 - $trip232))/2
+let hi = (hi + $trip242 + abs(hi - $trip242))/2
+let lo = ($trip222 + $trip232 - abs($trip222 - $trip232))/2
+let lo = (lo + $trip242 - abs(lo - $trip242))/2
+let b = hi - lo
 let high_drift_c = (a + b + abs(a - b))/2
 let vdet_slope_mv_k = ($vd55 - $vd10)/45*1000
 let vdet_10c_v = $vd10
@@ -768,8 +408,8 @@ let vdet_hot_1v32_v = $vdhot
 let vdet_hot_1v32_slope_mv_k = $vdhotsl*1000
 let low_ctat_slope_mv_k = $ctslo*1000
 let high_ctat_slope_mv_k = $ctshi*1000
-let low_cv_slope_mv_k = ($vclf - $vtestlo)/($lf1 - 27)*1000
-let high_cv_slope_mv_k = ($vchf - $vtesthi)/($hf1 - 27)*1000
+let low_cv_slope_mv_k = ($vtrip122 - $vtest1)/($trip122 - 27)*1000
+let high_cv_slope_mv_k = ($vtrip222 - $vtest2)/($trip222 - 27)*1000
 let low_net_slope_mv_k = low_ctat_slope_mv_k - low_cv_slope_mv_k
 let high_net_slope_mv_k = high_ctat_slope_mv_k - high_cv_slope_mv_k
 let vctat_10c_v = $vcl
@@ -785,11 +425,11 @@ print low_drift_c high_drift_c
 
 * The error rows get a figure only when both searches flipped inside the code range.
 if $ok = 1
-  let a = abs($lr1 - 10)
-  let b = abs($lf1 - 10)
+  let a = abs($trip121 - 10)
+  let b = abs($trip122 - 10)
   let low_error_c = (a + b + abs(a - b))/2
-  let a = abs($hr1 - 55)
-  let b = abs($hf1 - 55)
+  let a = abs($trip221 - 55)
+  let b = abs($trip222 - 55)
   let high_error_c = (a + b + abs(a - b))/2
   print low_error_c high_error_c
 end
