@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import sys
@@ -19,12 +20,22 @@ LEVELS = (0.5, 0.5, 0.1, 0.1, 0.3, 0.5, 0.3, 0.1, 0.5)
 ENDPOINT_HIGH = 1
 ENDPOINT_LOW = 3
 
+# Zone change in operation. The samples read after the legs switch are the whole sequence,
+# or its last LIVE_LEAST when the switch comes a sample later; the endpoints are the last
+# samples of a repeated level, counted from the end.
+LIVE_REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "v(test1)",
+                 "v(xdut.b_on)", "v(xdut.c_on)", "v(xdut.warm)")
+LIVE_LEVELS = (0.3, 0.5, 0.5, 0.1, 0.1)
+LIVE_LEAST = 4
+LIVE_HIGH_FROM_END = 3
+LIVE_LOW_FROM_END = 1
+
 
 class FigureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, required=REQUIRED):
     if not os.path.isfile(path):
         raise FigureError(f"no waveform file {path}")
     with open(path) as handle:
@@ -36,7 +47,7 @@ def read_table(path):
     if data.size == 0 or data.shape[1] != len(header):
         raise FigureError(f"waveform file {path} has {data.shape[1] if data.size else 0} columns for {len(header)} names")
     names = [name.lower() for name in header]
-    missing = [name for name in REQUIRED if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise FigureError(f"waveform file {path} lacks {', '.join(missing)}")
     return {name: data[:, index] for index, name in enumerate(names)}
@@ -129,26 +140,32 @@ def controller_wake(table, vdd, release, ready_at, window_end):
 
 
 def held_values(table, vdd, window_end):
+    falls = [t for t in crossings(table["time"], table["v(sample)"], vdd / 2, rising=False)
+             if t >= window_end - 1e-9]
+    return read_samples(table, falls, LEVELS, "after the wake window")
+
+
+def read_samples(table, falls, levels, where):
+    """Held value at the SAR's read and input level of the sample that each fall starts."""
     time = table["time"]
-    falls = [t for t in crossings(time, table["v(sample)"], vdd / 2, rising=False) if t >= window_end - 1e-9]
-    if len(falls) < len(LEVELS):
-        raise FigureError(f"{len(falls)} SAMPLE falls after the wake window, {len(LEVELS)} needed")
+    if len(falls) < len(levels):
+        raise FigureError(f"{len(falls)} SAMPLE falls {where}, {len(levels)} needed")
     held, inputs = [], []
-    for fall in falls[: len(LEVELS)]:
+    for fall in falls[: len(levels)]:
         held.append(value_at(time, table["v(vout)"], fall + HOLD_READ_US * 1e-6))
         inputs.append(value_at(time, table["v(vsrc)"], fall - 1e-9))
-    for level, source in zip(LEVELS, inputs):
+    for level, source in zip(levels, inputs):
         if abs(level - source) > 1e-3:
             raise FigureError(f"input was {source:.4f} V where the sequence has {level} V")
     return np.array(inputs), np.array(held)
 
 
-def endpoint_error(inputs, held):
-    low_in, high_in = inputs[ENDPOINT_LOW], inputs[ENDPOINT_HIGH]
+def endpoint_error(inputs, held, high=ENDPOINT_HIGH, low=ENDPOINT_LOW):
+    low_in, high_in = inputs[low], inputs[high]
     if high_in - low_in <= 0:
         raise FigureError("endpoints are not in order")
-    gain = (held[ENDPOINT_HIGH] - held[ENDPOINT_LOW]) / (high_in - low_in)
-    line = held[ENDPOINT_LOW] + gain * (inputs - low_in)
+    gain = (held[high] - held[low]) / (high_in - low_in)
+    line = held[low] + gain * (inputs - low_in)
     errors = held - line
     return errors, gain
 
@@ -182,13 +199,101 @@ def figures(table, vdd):
     return result
 
 
+def leg_zone(table, vdd, when):
+    """Zone set by the leg selects: B and C on is cold, B alone mid, neither hot."""
+    leg_b = value_at(table["time"], table["v(xdut.b_on)"], when) > vdd / 2
+    leg_c = value_at(table["time"], table["v(xdut.c_on)"], when) > vdd / 2
+    if leg_c and not leg_b:
+        raise FigureError(f"leg C without leg B at {when * 1e6:.3f} us, no zone")
+    return 0 if leg_c else 1 if leg_b else 2
+
+
+def live_figures(table, vdd):
+    time = table["time"]
+    releases = crossings(time, table["v(pd)"], vdd / 2, rising=False)
+    if not releases:
+        raise FigureError("PD is never released")
+    release = releases[0]
+    rises = [t for t in crossings(time, table["v(ready)"], vdd / 2, rising=True) if t > release]
+    if not rises:
+        raise FigureError("READY never rises")
+    ready_at = rises[0]
+
+    # TRIM STEP AND LEG SWITCH
+    steps = sorted(crossings(time, table["v(test1)"], vdd / 2, rising=False)
+                   + crossings(time, table["v(test1)"], vdd / 2, rising=True))
+    if not steps:
+        raise FigureError("the trim step is not in the waveform")
+    step = steps[0]
+    if step < ready_at:
+        raise FigureError(f"the trim step at {step * 1e6:.3f} us comes before READY")
+    switches = [t for name in ("v(xdut.b_on)", "v(xdut.c_on)") for rising in (True, False)
+                for t in crossings(time, table[name], vdd / 2, rising) if t > ready_at]
+    if not switches or min(switches) < step:
+        raise FigureError("the legs do not switch after the trim step" if not switches
+                          else "the legs switch between READY and the trim step")
+    switch = min(switches)
+
+    # PLACE IN THE SAMPLING CYCLE
+    falls = crossings(time, table["v(sample)"], vdd / 2, rising=False)
+    before = [t for t in falls if t <= switch]
+    if not before:
+        raise FigureError("no SAMPLE fall before the leg switch")
+    tracks = [t for t in crossings(time, table["v(sample)"], vdd / 2, rising=True) if t > switch]
+    if not tracks:
+        raise FigureError("SAMPLE does not rise after the leg switch")
+    in_hold = value_at(time, table["v(sample)"], switch) < vdd / 2
+    result = {
+        "ready_us": (ready_at - release) * 1e6,
+        "step_after_ready_us": (step - ready_at) * 1e6,
+        "step_to_switch_us": (switch - step) * 1e6,
+        "switch_into_hold_us": (switch - before[-1]) * 1e6,
+        "switch_before_track_us": (tracks[0] - switch) * 1e6,
+        "switch_in_hold": int(in_hold),
+        "zone_before_step": leg_zone(table, vdd, step),
+        "zone_after_switch": leg_zone(table, vdd, min(switch + 1e-6, time[-1])),
+        "warm_before_step": int(value_at(time, table["v(xdut.warm)"], step) > vdd / 2),
+        "warm_at_switch": int(value_at(time, table["v(xdut.warm)"], switch) > vdd / 2),
+    }
+    flips = [t for rising in (True, False) for t in crossings(time, table["v(xdut.warm)"], vdd / 2, rising)
+             if step < t <= switch]
+    if flips:
+        result["step_to_flip_us"] = (min(flips) - step) * 1e6
+
+    # HELD VALUES READ AFTER THE SWITCH
+    # A sample whose read comes before the switch belongs to the old zone and is left out.
+    after = [t for t in falls if t + HOLD_READ_US * 1e-6 > switch
+             and t + HOLD_READ_US * 1e-6 <= time[-1]]
+    if not LIVE_LEAST <= len(after) <= len(LIVE_LEVELS):
+        raise FigureError(f"{len(after)} samples read after the leg switch, "
+                          f"{LIVE_LEAST} to {len(LIVE_LEVELS)} expected")
+    inputs, held = read_samples(table, after, LIVE_LEVELS[-len(after):], "read after the leg switch")
+    errors, gain = endpoint_error(inputs, held, len(after) - LIVE_HIGH_FROM_END,
+                                  len(after) - LIVE_LOW_FROM_END)
+    result["samples_after_switch"] = len(after)
+    result["held_error_mv"] = float(np.max(np.abs(errors))) * 1e3
+    result["held_gain"] = gain
+    for index, error in enumerate(errors):
+        result[f"held_error_{index}_mv"] = float(error) * 1e3
+    return result
+
+
 def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--live", action="store_true", help="zone change in operation (zone_live testbench)")
+    parser.add_argument("waves", nargs="?")
+    args = parser.parse_args(argv[1:])
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "macro_waves.txt")
+    default = "zone_live_waves.txt" if args.live else "macro_waves.txt"
+    path = args.waves or os.path.join(folder, default)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise FigureError("SIGNOFF_VDD is not set")
-    for name, value in figures(read_table(path), vdd).items():
+    if args.live:
+        result = live_figures(read_table(path, LIVE_REQUIRED), vdd)
+    else:
+        result = figures(read_table(path), vdd)
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -194,3 +194,149 @@ def test_reset_never_released_fails():
     table["v(xdut.xctrl.reset_n)"] = np.zeros_like(table["time"])
     with pytest.raises(mf.FigureError):
         mf.figures(table, VDD)
+
+
+# ZONE CHANGE IN OPERATION
+
+def synthetic_live(switch_us=34.6, errors=None, step_us=19.6, ready_us=19.14, legs=((1, 0), (1, 1)),
+                   warm=(1, 0)):
+    """Waveforms of an ideal macro as the zone_live testbench drives it: PD released at 0.5 us,
+    SAMPLE falling at 1.5 us plus 10 us steps, the input sequence fixed, the legs switching at
+    switch_us; errors are added to the samples read after the switch, counted from the first."""
+    time = np.arange(0, 84.2e-6, STEP)
+    pd = np.where(time < 0.5e-6, VDD, 0.0)
+    ready = np.where(time >= ready_us * 1e-6, VDD, 0.0)
+    test1 = np.where(time < step_us * 1e-6, VDD, 0.0)
+    switched = time >= switch_us * 1e-6
+    leg_b = np.where(switched, VDD * legs[1][0], VDD * legs[0][0])
+    leg_c = np.where(switched, VDD * legs[1][1], VDD * legs[0][1])
+    warm_trace = np.where(time >= step_us * 1e-6 + 0.1e-6, VDD * warm[1], VDD * warm[0])
+    falls = [1.5e-6 + k * 10e-6 for k in range(9)]
+    levels = [0.3, 0.3, 0.3, 0.5, 0.3, 0.5, 0.5, 0.1, 0.1]
+    errors = errors or {}
+    first = next(k for k, fall in enumerate(falls) if fall + 2.5e-6 > switch_us * 1e-6)
+    sample = np.zeros_like(time)
+    source = np.full_like(time, levels[0])
+    vout = np.full_like(time, 0.9 * levels[0] + 0.02)
+    for k, fall in enumerate(falls):
+        sample[(time >= fall - 2.5e-6) & (time < fall)] = VDD
+        hold = (time >= fall) & (time < fall + 7.5e-6)
+        vout[hold] = 0.9 * levels[k] + 0.02 + errors.get(k - first, 0.0)
+        if k + 1 < len(levels):
+            source[time >= fall + 0.5e-6] = levels[k + 1]
+    return {
+        "time": time, "v(vout)": vout, "v(ready)": ready, "v(sample)": sample, "v(pd)": pd,
+        "v(vsrc)": source, "v(test1)": test1, "v(xdut.b_on)": leg_b, "v(xdut.c_on)": leg_c,
+        "v(xdut.warm)": warm_trace,
+    }
+
+
+def test_live_clean_change_known_answer():
+    result = mf.live_figures(synthetic_live(), VDD)
+    assert result["samples_after_switch"] == 5
+    assert result["held_error_mv"] < 1e-6
+    assert result["held_gain"] == pytest.approx(0.9, rel=1e-6)
+    assert result["step_to_switch_us"] == pytest.approx(15.0, abs=0.02)
+    assert result["switch_into_hold_us"] == pytest.approx(3.1, abs=0.02)
+    assert result["switch_before_track_us"] == pytest.approx(4.4, abs=0.02)
+    assert result["switch_in_hold"] == 1
+    assert result["step_after_ready_us"] == pytest.approx(0.46, abs=0.02)
+    assert (result["zone_before_step"], result["zone_after_switch"]) == (1, 0)
+    assert (result["warm_before_step"], result["warm_at_switch"]) == (1, 0)
+    assert result["step_to_flip_us"] == pytest.approx(0.1, abs=0.02)
+
+
+def test_live_change_without_a_detector_flip_has_no_flip_time():
+    result = mf.live_figures(synthetic_live(warm=(0, 0)), VDD)
+    assert (result["warm_before_step"], result["warm_at_switch"]) == (0, 0)
+    assert "step_to_flip_us" not in result
+
+
+def test_live_zone_direction_is_not_swapped():
+    result = mf.live_figures(synthetic_live(legs=((1, 1), (1, 0))), VDD)
+    assert (result["zone_before_step"], result["zone_after_switch"]) == (0, 1)
+    hot = mf.live_figures(synthetic_live(legs=((1, 0), (0, 0))), VDD)
+    assert (hot["zone_before_step"], hot["zone_after_switch"]) == (1, 2)
+
+
+def test_live_switch_in_track_is_reported():
+    result = mf.live_figures(synthetic_live(switch_us=40.5), VDD)
+    assert result["switch_in_hold"] == 0
+    assert result["switch_into_hold_us"] == pytest.approx(9.0, abs=0.02)
+
+
+def test_live_switch_a_sample_later_keeps_the_last_four():
+    result = mf.live_figures(synthetic_live(switch_us=44.6, errors={0: 0.2e-3}), VDD)
+    assert result["samples_after_switch"] == 4
+    assert result["step_to_switch_us"] == pytest.approx(25.0, abs=0.02)
+    assert result["held_error_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert result["held_error_0_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_live_endpoints_are_counted_from_the_end():
+    # An error on the high endpoint tilts the line, so the 0.3 V sample shows half of it.
+    result = mf.live_figures(synthetic_live(errors={2: 0.4e-3}), VDD)
+    assert result["held_error_0_mv"] == pytest.approx(-0.2, abs=1e-6)
+    assert result["held_error_2_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["held_gain"] == pytest.approx(0.9 + 0.4e-3 / 0.4, rel=1e-6)
+
+
+def test_live_switch_two_samples_later_fails():
+    with pytest.raises(mf.FigureError):
+        mf.live_figures(synthetic_live(switch_us=54.6), VDD)
+
+
+def test_live_largest_error_wins_in_either_order():
+    first = mf.live_figures(synthetic_live(errors={0: 0.3e-3, 3: -0.1e-3}), VDD)
+    second = mf.live_figures(synthetic_live(errors={0: -0.1e-3, 3: 0.3e-3}), VDD)
+    assert first["held_error_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert second["held_error_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert first["held_error_0_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert second["held_error_3_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_live_sample_read_before_the_switch_is_left_out():
+    table = synthetic_live()
+    hold = (table["time"] >= 31.5e-6) & (table["time"] < 34.5e-6)
+    table["v(vout)"][hold] += 2e-3
+    assert mf.live_figures(table, VDD)["held_error_mv"] < 1e-6
+
+
+def test_live_legs_that_never_switch_fail():
+    with pytest.raises(mf.FigureError):
+        mf.live_figures(synthetic_live(legs=((1, 0), (1, 0))), VDD)
+
+
+def test_live_switch_before_the_step_fails():
+    with pytest.raises(mf.FigureError):
+        mf.live_figures(synthetic_live(switch_us=19.4), VDD)
+
+
+def test_live_step_before_ready_fails():
+    with pytest.raises(mf.FigureError):
+        mf.live_figures(synthetic_live(step_us=18.0), VDD)
+
+
+def test_live_truncated_run_fails():
+    table = synthetic_live(switch_us=44.6)
+    keep = table["time"] < 80e-6
+    with pytest.raises(mf.FigureError):
+        mf.live_figures({name: values[keep] for name, values in table.items()}, VDD)
+
+
+def test_live_missing_column_fails(tmp_path):
+    table = synthetic_live()
+    del table["v(test1)"]
+    path = tmp_path / "zone_live_waves.txt"
+    write(table, path)
+    with pytest.raises(mf.FigureError):
+        mf.read_table(str(path), mf.LIVE_REQUIRED)
+
+
+def test_live_round_trip_through_command_line(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "zone_live_waves.txt"
+    write(synthetic_live(errors={2: -0.2e-3}), path)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    mf.main(["macro_figures.py", "--live", str(path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["held_error_mv"]) == pytest.approx(0.2, abs=1e-4)
