@@ -175,16 +175,16 @@ foreach crit 1 2
 end
 
 * TRIP POINTS
-* Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V and 1.32 V, 5 and 6 one code
-* below and above the found ones, 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.
+* Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V
+* and 1.32 V (falling trip only), 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.
 * A sweep runs from hot to cold, each point starting from the one before. A trip is read where the
 * output first falls through half the supply, linearly between the two points around it. Each sweep
 * starts four steps early and those points are not read, because at slow the points just after the
 * first operating point can settle on a false state of the output stage (HOT low for one or two
 * points, then high again). The error
-* rows rest on sweep 2 in 0.25 C steps, the others on 0.5 C steps; 4 C steps serve where a trip
-* only has to be found.
-foreach run 1 2 3 4 5 6 7 8
+* rows rest on sweep 2 in 0.25 C steps, the supply sweeps on 0.5 C steps. The untrimmed and end-code
+* sweeps take 4 C steps, and the step figures are the mean code step between the end codes.
+foreach run 1 2 3 4 7 8
   set start = 75
   set stop = -10
   set step = 0.25
@@ -204,31 +204,13 @@ foreach run 1 2 3 4 5 6 7 8
     set supply = 1.08
     set stop = -42
     set step = 0.5
+    set branches = 3
   end
   if $run = 4
     set supply = 1.32
     set start = 85
     set step = 0.5
-  end
-  if $run = 5
-    let c = $pos1 - 1
-    set code1 = "$&c"
-    let c = $pos2 - 1
-    set code2 = "$&c"
-    set branches = 1
-    set start = 70
-    set stop = 0
-    set step = 0.5
-  end
-  if $run = 6
-    let c = $pos1 + 1
-    set code1 = "$&c"
-    let c = $pos2 + 1
-    set code2 = "$&c"
-    set branches = 1
-    set start = 70
-    set stop = 0
-    set step = 0.5
+    set branches = 3
   end
   if $run > 6
     set start = 100
@@ -372,34 +354,22 @@ let high_rise_c = $trip221
 let high_fall_c = $trip222
 let low_hysteresis_c = $trip121 - $trip122
 let high_hysteresis_c = $trip221 - $trip222
-let low_step_c = ($trip161 - $trip151)/2
-let high_step_c = ($trip261 - $trip251)/2
+let low_step_c = ($trip182 - $trip172)/30
+let high_step_c = ($trip282 - $trip272)/30
 let low_trim_cold_c = $trip172
 let low_trim_warm_c = $trip182
 let high_trim_cold_c = $trip272
 let high_trim_warm_c = $trip282
-let hi = ($trip121 + $trip131 + abs($trip121 - $trip131))/2
-let hi = (hi + $trip141 + abs(hi - $trip141))/2
-let lo = ($trip121 + $trip131 - abs($trip121 - $trip131))/2
-let lo = (lo + $trip141 - abs(lo - $trip141))/2
-let a = hi - lo
 let hi = ($trip122 + $trip132 + abs($trip122 - $trip132))/2
 let hi = (hi + $trip142 + abs(hi - $trip142))/2
 let lo = ($trip122 + $trip132 - abs($trip122 - $trip132))/2
 let lo = (lo + $trip142 - abs(lo - $trip142))/2
-let b = hi - lo
-let low_drift_c = (a + b + abs(a - b))/2
-let hi = ($trip221 + $trip231 + abs($trip221 - $trip231))/2
-let hi = (hi + $trip241 + abs(hi - $trip241))/2
-let lo = ($trip221 + $trip231 - abs($trip221 - $trip231))/2
-let lo = (lo + $trip241 - abs(lo - $trip241))/2
-let a = hi - lo
+let low_drift_c = hi - lo
 let hi = ($trip222 + $trip232 + abs($trip222 - $trip232))/2
 let hi = (hi + $trip242 + abs(hi - $trip242))/2
 let lo = ($trip222 + $trip232 - abs($trip222 - $trip232))/2
 let lo = (lo + $trip242 - abs(lo - $trip242))/2
-let b = hi - lo
-let high_drift_c = (a + b + abs(a - b))/2
+let high_drift_c = hi - lo
 let vdet_slope_mv_k = ($vd55 - $vd10)/45*1000
 let vdet_10c_v = $vd10
 let vdet_cold_1v08_v = $vdcold
