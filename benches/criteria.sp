@@ -71,6 +71,16 @@ CHOT HOT 0 3f
 save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
 set ok = 1
 
+* NETLIST CHECK
+* The hysteresis branches alter devices by their schematic names. Where the zone core comes from
+* an extraction with other names the run stops here, with no figures.
+let found = 0
+let found = @n.xzone.xdet.xlosh.nsg13_lv_nmos[w]
+if found = 0
+  echo "criteria: the zone core has no device xzone.xdet.xlosh, so the hysteresis branches cannot be set"
+  quit
+end
+
 * HYSTERESIS BRANCHES
 * A dc sweep cannot follow the snap at a trip, so each trip is read on its static branch, with the
 * hysteresis switch scaled to nothing. The warm branch keeps the hysteresis segments in the chain and
