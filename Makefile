@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all layout layout-png test check clean crossings
+.PHONY: all layout layout-png test check clean crossings output-stage
 
 CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
 
@@ -77,6 +77,13 @@ CROSSINGS_RUNS ?= build/crossings
 
 crossings: all
 	$(PYTHON) scripts/crossings.py --jobs 2 --folder $(CROSSINGS_RUNS)
+
+# Trips with the criteria's first output stage at half and double width, once and outside CI;
+# writes doc/output_stage.rst.
+OUTPUT_STAGE_RUNS ?= build/output_stage
+
+output-stage:
+	$(PYTHON) scripts/output_stage.py --jobs 2 --folder $(OUTPUT_STAGE_RUNS)
 
 clean:
 	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout
