@@ -81,6 +81,15 @@ if found = 0
   quit
 end
 
+* MISMATCH SAMPLES
+* A mismatch sample draws a threshold offset for every device. It needs only the searches and the
+* trimmed trips at the nominal supply, so the untrimmed, supply and end-code sweeps are left out.
+let offset = @n.xzone.xdet.xlon1.nsg13_lv_nmos[delvto]
+set sample = 0
+if abs(offset) > 0
+  set sample = 1
+end
+
 * HYSTERESIS BRANCHES
 * A dc sweep cannot follow the snap at a trip, so each trip is read on its static branch, with the
 * hysteresis switch scaled to nothing. The warm branch keeps the hysteresis segments in the chain and
@@ -234,6 +243,11 @@ foreach run 1 2 3 4 7 8
     set code1 = 30
     set code2 = 30
   end
+  if $sample = 1
+    if $run <> 2
+      set branches = 4
+    end
+  end
   foreach branch 1 2
     set skip = 0
     if $branches = 1
@@ -245,6 +259,9 @@ foreach run 1 2 3 4 7 8
       if $branch = 1
         set skip = 1
       end
+    end
+    if $branches = 4
+      set skip = 1
     end
     if $skip = 0
       reset
@@ -356,52 +373,56 @@ end
 * Trip names: trip, output (1 WARM, 2 HOT), sweep, branch. Larger of two is (a+b+|a-b|)/2.
 let low_code = $pos1 - 15
 let high_code = $pos2 - 15
-let low_untrimmed_c = $trip112 - 10
-let high_untrimmed_c = $trip212 - 55
 let low_rise_c = $trip121
 let low_fall_c = $trip122
 let high_rise_c = $trip221
 let high_fall_c = $trip222
 let low_hysteresis_c = $trip121 - $trip122
 let high_hysteresis_c = $trip221 - $trip222
-let low_step_c = ($trip182 - $trip172)/30
-let high_step_c = ($trip282 - $trip272)/30
-let low_trim_cold_c = $trip172
-let low_trim_warm_c = $trip182
-let high_trim_cold_c = $trip272
-let high_trim_warm_c = $trip282
-let hi = ($trip122 + $trip132 + abs($trip122 - $trip132))/2
-let hi = (hi + $trip142 + abs(hi - $trip142))/2
-let lo = ($trip122 + $trip132 - abs($trip122 - $trip132))/2
-let lo = (lo + $trip142 - abs(lo - $trip142))/2
-let low_drift_c = hi - lo
-let hi = ($trip222 + $trip232 + abs($trip222 - $trip232))/2
-let hi = (hi + $trip242 + abs(hi - $trip242))/2
-let lo = ($trip222 + $trip232 - abs($trip222 - $trip232))/2
-let lo = (lo + $trip242 - abs(lo - $trip242))/2
-let high_drift_c = hi - lo
-let vdet_slope_mv_k = ($vd55 - $vd10)/45*1000
-let vdet_10c_v = $vd10
-let vdet_cold_1v08_v = $vdcold
-let vdet_cold_1v08_slope_mv_k = $vdcoldsl*1000
-let vdet_hot_1v32_v = $vdhot
-let vdet_hot_1v32_slope_mv_k = $vdhotsl*1000
-let low_ctat_slope_mv_k = $ctslo*1000
-let high_ctat_slope_mv_k = $ctshi*1000
-let low_cv_slope_mv_k = ($vtrip122 - $vtest1)/($trip122 - 27)*1000
-let high_cv_slope_mv_k = ($vtrip222 - $vtest2)/($trip222 - 27)*1000
-let low_net_slope_mv_k = low_ctat_slope_mv_k - low_cv_slope_mv_k
-let high_net_slope_mv_k = high_ctat_slope_mv_k - high_cv_slope_mv_k
-let vctat_10c_v = $vcl
-let zone_current_ua = $icore
-print low_code high_code low_untrimmed_c high_untrimmed_c
-print low_rise_c low_fall_c high_rise_c high_fall_c
-print low_hysteresis_c high_hysteresis_c low_step_c high_step_c
-print low_trim_cold_c low_trim_warm_c high_trim_cold_c high_trim_warm_c
-print vdet_slope_mv_k vdet_10c_v vdet_cold_1v08_v vdet_cold_1v08_slope_mv_k vdet_hot_1v32_v vdet_hot_1v32_slope_mv_k
-print low_ctat_slope_mv_k high_ctat_slope_mv_k low_cv_slope_mv_k high_cv_slope_mv_k
-print low_net_slope_mv_k high_net_slope_mv_k vctat_10c_v zone_current_ua
-print low_drift_c high_drift_c
+if $sample = 0
+  let low_untrimmed_c = $trip112 - 10
+  let high_untrimmed_c = $trip212 - 55
+  let low_step_c = ($trip182 - $trip172)/30
+  let high_step_c = ($trip282 - $trip272)/30
+  let low_trim_cold_c = $trip172
+  let low_trim_warm_c = $trip182
+  let high_trim_cold_c = $trip272
+  let high_trim_warm_c = $trip282
+  let hi = ($trip122 + $trip132 + abs($trip122 - $trip132))/2
+  let hi = (hi + $trip142 + abs(hi - $trip142))/2
+  let lo = ($trip122 + $trip132 - abs($trip122 - $trip132))/2
+  let lo = (lo + $trip142 - abs(lo - $trip142))/2
+  let low_drift_c = hi - lo
+  let hi = ($trip222 + $trip232 + abs($trip222 - $trip232))/2
+  let hi = (hi + $trip242 + abs(hi - $trip242))/2
+  let lo = ($trip222 + $trip232 - abs($trip222 - $trip232))/2
+  let lo = (lo + $trip242 - abs(lo - $trip242))/2
+  let high_drift_c = hi - lo
+  let vdet_slope_mv_k = ($vd55 - $vd10)/45*1000
+  let vdet_10c_v = $vd10
+  let vdet_cold_1v08_v = $vdcold
+  let vdet_cold_1v08_slope_mv_k = $vdcoldsl*1000
+  let vdet_hot_1v32_v = $vdhot
+  let vdet_hot_1v32_slope_mv_k = $vdhotsl*1000
+  let low_ctat_slope_mv_k = $ctslo*1000
+  let high_ctat_slope_mv_k = $ctshi*1000
+  let low_cv_slope_mv_k = ($vtrip122 - $vtest1)/($trip122 - 27)*1000
+  let high_cv_slope_mv_k = ($vtrip222 - $vtest2)/($trip222 - 27)*1000
+  let low_net_slope_mv_k = low_ctat_slope_mv_k - low_cv_slope_mv_k
+  let high_net_slope_mv_k = high_ctat_slope_mv_k - high_cv_slope_mv_k
+  let vctat_10c_v = $vcl
+  let zone_current_ua = $icore
+end
+print low_code high_code low_rise_c low_fall_c high_rise_c high_fall_c
+print low_hysteresis_c high_hysteresis_c
+if $sample = 0
+  print low_untrimmed_c high_untrimmed_c low_step_c high_step_c
+  print low_trim_cold_c low_trim_warm_c high_trim_cold_c high_trim_warm_c
+  print vdet_slope_mv_k vdet_10c_v vdet_cold_1v08_v vdet_cold_1v08_slope_mv_k vdet_hot_1v32_v vdet_hot_1v32_slope_mv_k
+  print low_ctat_slope_mv_k high_ctat_slope_mv_k low_cv_slope_mv_k high_cv_slope_mv_k
+  print low_net_slope_mv_k high_net_slope_mv_k vctat_10c_v zone_current_ua
+  print low_drift_c high_drift_c
+end
 
 * The error rows get a figure only when both searches flipped inside the code range.
 if $ok = 1

@@ -22,9 +22,10 @@ design does about it and the test or run that covers it. A covering test marked
      - Inverters sit on the local rail VDET (npn plus NMOS-diode shunt fed by an IZONE
        copy) with level shifters to VDD; VCTAT lowered to about 0.56 V at 10 C.
      - ``criteria`` prints ``low_drift_c`` and ``high_drift_c`` at every corner (exists;
-       2.1 to 2.5 C at the three corners). Macro runs with the live
-       detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C, ff/1.32 V/-40 C and ff/1.08 V/85 C:
-       not run yet.
+       1.9 to 2.0 C at the five corners, falling trips). Macro runs with the live
+       detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C, ff/1.32 V/-40 C and ff/1.08 V/85 C
+       and with passives against transistors: ``make crossings``, results in
+       ``doc/crossings.rst`` (every row met).
    * - 2
      - A binary NMOS trim cannot reach 27 C and its code offset depends on the corner,
        leaving up to 8.7 C after a one-point trim.
@@ -58,8 +59,10 @@ design does about it and the test or run that covers it. A covering test marked
      - Leg gates stay on the bias line and legs are steered at their drains by
        break-before-make pairs; zone applied after a SAMPLE fall or after 16 idle
        cycles; detector hysteresis of at least 1 C.
-     - ``zone_edges`` (zone step at the worst controller timing at 0 and -40 C): not
-       built yet.
+     - ``zone_edges`` rows zone_edges_step_0c and zone_edges_step_m40c (legs stepped
+       3 us into a hold at 0 and -40 C) and ``zone_live`` rows zone_live_0c and
+       zone_live_m40c (the whole macro changing zone in operation, legs switched 3.6 us
+       into a hold), all at typical, slow and fast (exist).
    * - 6
      - With readings only at SAMPLE edges, a part kept idle while it cools starts the
        next burst in the wrong zone.
@@ -93,8 +96,8 @@ design does about it and the test or run that covers it. A covering test marked
      - major
      - Applied on the second CLK edge after the synchronised SAMPLE fall;
        break-before-make by gate delays.
-     - Controller bench stepping the SAMPLE phase in 50 ns steps, and ``zone_edges`` at
-       the worst phase: not built yet.
+     - ``zone_edges`` step rows with the legs switched 3 us into a hold (exist).
+       Controller bench stepping the SAMPLE phase in 50 ns steps: not built yet.
    * - 11
      - A rail that falls with temperature eats the detector slope, landing the low
        criterion 12 C off.
@@ -159,12 +162,12 @@ design does about it and the test or run that covers it. A covering test marked
      - The criteria left the trim range at sf and fs (untrimmed 11.7 to 24.2 C).
      - blocking
      - Second detector: the rail is derived from the crossing, a PMOS diode of the inverters' own unit over a divided VBE, so the PMOS threshold cancels.
-     - ``criteria`` at the five corners (exists). Nominal errors at sf and fs are met on an earlier state of the bench; the slow run stops before its end and the rows stay in signoff/pending.
+     - ``criteria`` at the five corners (exists). The nominal rows are met at all five; the mismatch rows miss and stay in signoff/pending (doc/failures.rst).
    * - 17
      - The detector trips on its output stage, on the slow tail of the inverter's low level.
      - major
      - Output stage from VDD through a starved IZONE copy, with a diode that lifts its threshold to mid-rail of VDET.
-     - Output stage at half and double strength: not run yet. Criteria operating points without the transient fallback: not met at slow (signoff/pending).
+     - ``make output-stage``, results in ``doc/output_stage.rst``: a 2x change moves trips by up to 7.3 C, not the 0.5 C planned (signoff/pending, doc/failures.rst). The criteria operating points converge without the transient fallback except two cold-branch sweep points at slow (doc/failures.rst).
    * - 18
      - The held value depended on the acquisition length (0.295 mV off the line at fast after the 30 us wake acquisition).
      - major
@@ -189,7 +192,7 @@ design does about it and the test or run that covers it. A covering test marked
      - Narrow devices keep a corner-dependent threshold that no diode cancels.
      - major
      - One 1 um PMOS unit for the rail diode and both inverters, skew set by unit counts, NMOS segments 1 um wide.
-     - ``criteria`` at the five corners (exists; rows pending, see 16).
+     - ``criteria`` at the five corners (exists; nominal rows met, mismatch rows pending, see 16); crossing equation in ``doc/zone_core.rst``.
    * - 23
      - Waiting for the zone rail would push READY past 20 us.
      - major

@@ -401,12 +401,58 @@ Settling of VCTAT and VDET after PD falls
    time constant (tens of us at -40 C), so the reading at READY can be one zone warm at
    typical; the debounce corrects it in operation.
 
-Criteria run stops at slow (open)
-   The nominal criteria run at slow (signoff sim, schematic, 2026-12-22) needs the
+Criteria run stops at slow
+   The nominal criteria run at slow (signoff sim, schematic, 2026-12-22) needed the
    transient fallback for the first operating point of its first trimmed sweep at 85 C
-   and then stops at 10.75 C with "timestep too small" in the CTAT npn. A failed measure
-   leaves its default, so the log prints 1e9 for the low trip figures. Typical gives
-   2.1 C (low) and 4.9 C (high). Not fixed.
+   and then stopped at 10.75 C with "timestep too small" in the CTAT npn. The cause is
+   the gain at a trip: WARM or HOT swings across the supply within about 0.1 C, and a
+   1 C step left Newton too far from the next solution (a 1.08 V sweep at typical failed
+   the same way at 61 C, and a fresh operating point exactly there failed gmin and source
+   stepping too). Raising ngspice's dc iteration limit to 100 or 1000 and gmin to
+   1e-10 made it worse (three to six fallbacks, up to four times the run time). Fix: the
+   trips that set the rows are read in 0.25 C steps, the supply sweeps in 0.5 C steps,
+   and a trip is taken from the sweep vectors in the control section instead of a
+   measure, so a missing trip leaves no failed measure behind. The run now finishes at
+   all five corners in 30 to 60 s (one core), and met the nominal rows there: 2.1 / 3.1 C
+   (typical), 1.6 / 3.6 C (slow), 6.4 / 2.1 C (fast), 1.1 / 1.9 C (skew_sf) and
+   2.4 / 3.1 C (skew_fs), low / high. At slow two points of the cold branch still go
+   through the transient fallback, which signoff notes.
+
+False output state just after a sweep's first point
+   At slow the warm-branch sweep read the high criterion at 74.9 C: HOT was high at the
+   first point, low for the next one or two and high again after. Fix: every sweep starts
+   four steps early and those points are not read.
+
+Two operating points of the npn diodes (open)
+   The same netlist at tt/1.08 V/-40 C settles with VCTAT at 0.620 or 0.652 V and the
+   rail npn node at 0.598 or 0.649 V, depending on the analyses run before it without a
+   reset. Every other node, the IZONE gate line included, agrees to within 10 uV, the
+   npn thermal nodes are at 0 and only the npn substrate nodes differ (about 12 uV). A
+   lone npn13G2 diode on a current source does not show it. The testbench now resets
+   the netlist before every analysis, which makes each figure repeatable. Between the
+   testbench without resets and with them, the low falling trip at slow moved from 6.1
+   to 8.4 C and the low error at skew_sf from 2.6 to 1.1 C. The cause is not found, and
+   until it is the criteria figures carry an uncertainty of about 2 C.
+
+Mismatch spread larger than the trim range (open)
+   The criterion mismatch rows (20 samples at each of the five corners) miss. At fast
+   5 of 20 samples end the high search at the coldest code, and the codes found spread
+   with a sigma of about 4 codes. At skew_fs single samples reach 13 to 14 C of error
+   after the trim (signoff sim of 2026-12-22, schematic), which is about the size of
+   the npn two-state shift above. Attempts so far:
+
+   1. First detector, rail of VBE plus an NMOS diode: untrimmed spread 14 to 24 C over
+      the five corners, out of the trim range at sf and fs.
+   2. Second detector, rail derived from the crossing (PMOS unit diode over two npn,
+      1 um devices): nominal rows met at all five corners, 22 of 100 mismatch runs gave
+      no figure (criteria testbench with measures and the transient fallback).
+   3. Criteria testbench rebuilt to converge and read the trips from vectors: nominal
+      rows met and counted at all five corners, mismatch misses as above.
+
+   The trim range is also off centre (untrimmed criteria 7 to 8 C warm at typical,
+   doc/zone_core.rst). A recentred chain needs more always-on segments, which adds gate
+   load on VCTAT that the wake-up at slow cannot take (see the VCTAT load entry above),
+   so it was not tried.
 
 Zone core layout
 ----------------
@@ -443,3 +489,83 @@ Wiring capacitance of the first routing
    long parallel Metal3 tracks. Fix: a 1.0 um pitch, 4.4 pF in all (VDET 0.78 pF,
    VCTAT 0.67 pF) at twice the area. 0.35 pF of what is left couples VCTAT to VDET,
    the gates of the inverter legs to their own well, and is still open.
+
+Output stage strength moves the trips (open)
+   With the first stage of both criteria (XLOLIM, XLOBUFP/N/D and the HI ones) at half
+   and at double width, the trips moved by up to 7.3 C at fast (half width, nominal
+   codes, high rise 48.6 against 55.9 C), where less than 0.5 C was planned for a 2x
+   change (make output-stage, schematic, doc/output_stage.rst). At typical the low
+   falling trip went from 9.4 to 5.9 C at double width and to 0.9 C at half width with
+   the searched code -7, and criterion_low missed there. At half width the stage devices
+   sit at the 0.15 um minimum, where a narrow-width threshold shift adds to the change of
+   strength, and the low falling trip at typical does not move monotonically with width,
+   which points to the false output-stage states of the warm-branch sweep above. The
+   cause is not found. Next step: a dc sweep of LOOUT against the stage's switching
+   point on both branches for each width.
+
+Live zone change testbench
+--------------------------
+
+Macro operating point lost at ss/0 C
+   With PD high at ss/1.08 V/0 C the whole macro's operating point failed: dynamic gmin,
+   true gmin and source stepping all failed after the first Newton pass, and the
+   transient fallback stopped with "timestep too small". The macro testbench had never
+   run at 0 C. Fix: the zone_live testbench sets noopiter, as the power-down testbench
+   does, and the operating point converges by dynamic gmin stepping in all six runs
+   (tt, ss and ff at 0 and -40 C).
+
+No trim code moves the low criterion below 0 C
+   A dc temperature sweep of kh_zone with kh_bias (schematic, warm branch) puts the low
+   criterion's falling trip at 4.25, 0.25 and 2.66 C at code -15 (tt/1.2 V, ss/1.08 V,
+   ff/1.32 V), so TRIM_LO alone cannot set off a zone change at 0 C. At -40 C WARM stays
+   low even in the high search with code -15. Fix (testbench): zone_live wakes in the
+   high search at code -15 and leaves it with code +15 in one step. At -40 C the change
+   comes from leaving the search's mid bias, which puts the controller in the same state
+   as a detector flip from mid.
+
+Detector took 21 us to follow a trim step after the high search
+   The first zone_live deck left the high search and set TRIM_LO from -15 to 0 in one
+   step. At tt/0 C WARM fell 21 us later, because after TEST_HI VCTAT recovers only on
+   the few nA of the CTAT units into the inverters' gate load. Fix: the step takes
+   TRIM_LO to +15, whose trip lies below VCTAT even in the search.
+
+A 30-segment trim step pulls VCTAT down by 30 mV
+   Stepping TRIM_LO from -15 to +15 shorts 30 NMOS segments of the low inverter at once,
+   and their channel charge pulls VCTAT down by 25 to 35 mV at every corner. WARM then
+   falls 6.2, 6.7 and 10.0 us after the step (ff, tt, ss at 0 C), and the zone is applied
+   one sample later. Fix (testbench): the measurement takes the last four samples when
+   the switch comes a sample later.
+
+CTAT node slow to return after a search at -40 C (open)
+   After leaving the high search at -40 C, VCTAT was still 45 to 55 mV below its dc value
+   64 us later (0.566, 0.576 and 0.532 V against 0.621, 0.631 and 0.586 V, tt, ss, ff).
+   For tens of us after a search the detector sees the die as warmer than it is. The
+   rows are not affected; the 27 C trim procedure must allow for this recovery.
+
+Crossings
+---------
+
+Rising step unfinished at the hold edge with wcs MIM at fast/85 C (met, small margin)
+   At ff/1.32 V/85 C the held error rises from 0.0586 mV with bcs passives to 0.205 mV
+   with wcs passives (make crossings, schematic), and to 0.232 mV at 1.08 V with wcs
+   passives (one extra signoff sim of the macro at cross_ff_wcs_passives with vdd=1.08).
+   All of it is in the 0.5 V hold after 0.1 V. In the hot zone the buffer's rising slew
+   drops from 0.186 to 0.156 V/us with the larger compensation capacitor, so VOUT is still
+   52 mV (68 mV at 1.08 V) below VIN when SAMPLE falls, and the held value lands high as
+   the input pair rebalances. This is the rising counterpart of the falling-step failure
+   at the slow corner. Not fixed; a rising slew boost mirroring the falling one, or a
+   larger hot-zone bias, would be the next step.
+
+Continuous integration time
+---------------------------
+
+CI over its CPU budget
+   The clean-clone CI run of the wake-aid build took 265 CPU minutes against 180: the
+   criteria mismatch runs 119 minutes (1.2 minutes each, with transient fallbacks), the
+   extracted-core criteria runs 52 minutes (two of them about 24 minutes in fallbacks),
+   the power testbench 43 minutes and the macro 27 minutes. Fixes: the criteria
+   testbench above (30 to 60 s a run), a netlist check that stops it at once on the
+   extracted core, the power testbench cut from three sampling periods to two, and the
+   macro's wake row held to the three main corners. A larger maximum step (50 ns) in the
+   power testbench was tried and stopped at 31 us with "timestep too small" in the CTAT
+   npn, so it keeps 20 ns.

@@ -40,14 +40,18 @@ but the macro still simulates its schematic.
 | sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
 | zone_edges, worst of six cases (mV) | < 0.25 | 0.096 | 0.053 | 0.195 |
 
-The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) gave these
-nominal errors in the same run, low / high: typical 2.12 / 4.87 C, fast 6.38 / 2.33 C,
-skew_sf 3.13 / 4.38 C and skew_fs 2.37 / 4.39 C. The slow run stopped in its first
-trimmed temperature sweep after printing 4.63 C for the high criterion, and the typical
-run needed ngspice's transient fallback for an operating point, so signoff takes no
-figure from either and both rows stay open. The 20-sample mismatch runs gave no figure
-in 22 of 100 runs. On the extracted core the criteria testbench still alters devices by
-their schematic names, so those rows are open as well.
+The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) are met on the
+schematic at all five corners, low / high: typical 2.1 / 3.1 C, slow 1.6 / 3.6 C, fast
+6.4 / 2.1 C, skew_sf 1.1 / 1.9 C and skew_fs 2.4 / 3.1 C (criteria testbench,
+`signoff sim` runs of 2026-12-22). The mismatch rows miss: at fast 5 of 20 samples
+leave the high trim range, and at skew_fs single samples reach 13 to 14 C. The npn
+diodes of the zone core settle in two operating points 30 to 50 mV apart in dc
+analyses, which leaves about 2 C of uncertainty on these figures (`doc/failures.rst`).
+The extracted core's criteria rows stay open, because its devices carry other names
+than the schematic's. The live zone change (`zone_live`, mid to cold in the whole macro
+at 0 and -40 C) holds the held error under 0.024 mV at the three corners, and the
+off-corner crossings (`make crossings`, `doc/crossings.rst`) meet every row. The
+detector's crossing equation and its figures are in `doc/zone_core.rst`.
 
 The controller draws 0.58 uW of the typical power and 1.98 uW at fast. At typical and
 fast the zone at READY is hot, because VCTAT still settles from below when the detector
@@ -75,13 +79,12 @@ IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the su
 
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
 controller's gate netlist stops with "timestep too small" at CLK edges without them
-(`doc/failures.rst`). The macro testbench takes 35 to 48 minutes at typical and at
-fast, most of it in the controller's 1,138 transistors. At slow it gives no figure
-yet: its operating point with PD high fails in the CTAT npn13G2, and an earlier run
-that got past it had not finished within the 100-minute limit.
-The power-down testbench adds `noopiter`, without which its operating point fails at
-ss/85 C, and the criteria testbench runs every temperature sweep from the hot end,
-where its operating point converges at every corner. The kit computes junction areas and perimeters
+(`doc/failures.rst`). The macro testbench runs the controller's synchronous core as
+its Verilator model and takes about 5 minutes a corner on one core; the power testbench,
+with every controller cell as transistors, about 17 minutes.
+The power-down and zone_live testbenches add `noopiter`, without which their operating
+points fail at ss, and the criteria testbench resets the netlist before every analysis
+and runs every temperature sweep from the hot end. The kit computes junction areas and perimeters
 from each device's width where the schematic leaves them at zero, and wire loads are
 explicit capacitors marked as estimates.
 
