@@ -424,7 +424,24 @@ if $sample = 0
   print low_drift_c high_drift_c
 end
 
-* The error rows get a figure only when both searches flipped inside the code range.
+* The error rows get a figure only when both searches flipped inside the code range and every
+* trimmed trip lies inside its sweep.
+if $trip121 > 1e8
+  echo "low criterion: no rising trip between 75 and -10 C"
+  set ok = 0
+end
+if $trip122 > 1e8
+  echo "low criterion: no falling trip between 75 and -10 C"
+  set ok = 0
+end
+if $trip221 > 1e8
+  echo "high criterion: no rising trip between 75 and -10 C"
+  set ok = 0
+end
+if $trip222 > 1e8
+  echo "high criterion: no falling trip between 75 and -10 C"
+  set ok = 0
+end
 if $ok = 1
   let a = abs($trip121 - 10)
   let b = abs($trip122 - 10)

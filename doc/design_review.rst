@@ -152,7 +152,7 @@ design does about it and the test or run that covers it. A covering test marked
      - The macro bench took 35 to 60 minutes a corner.
      - major
      - As 13. Active power comes from a separate bench with the whole controller as transistor cells.
-     - ``power`` at typical and fast (exists; 17.5 minutes at typical). CI wall time is given in the closing record of each landing.
+     - ``power`` at typical and fast (exists; about 20 minutes of one core at typical over two sampling periods). CI wall time is given in the closing record of each landing.
    * - 15
      - Power-down current failed at fast: 0.92 uA, 0.77 uA of it the controller's cells.
      - blocking
@@ -182,7 +182,7 @@ design does about it and the test or run that covers it. A covering test marked
      - Hot-corner power was twice the typical power.
      - minor
      - The power bench prints each block's supply current.
-     - ``power`` at fast: not rerun on the present circuits.
+     - ``power`` at fast prints each block's current: 12.03 uW, 2.36 times typical, of which the OTA 5.26 uW (3.98 uA) and the controller 1.97 uW (clean-clone CI run of 2026-12-22 at 88affdb, schematic). The 1.5 times target is not reached.
    * - 21
      - A rail of VBE plus a PMOS diode does not fit under 1.08 V at ss/-40 C.
      - blocking

@@ -20,12 +20,14 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-22 (`.ci/run`, which runs
-`signoff run` on both configurations). Every row of signoff/kayak_hold.toml simulates
-the schematic, with the controller's synchronous core through its Verilator model in the
-macro bench and as transistor-level kit cells in the power and power-down benches. The
-zone core is drawn (signoff/kh_zone.toml: DRC clean, LVS match, capacitance extracted),
-but the macro still simulates its schematic.
+The figures below come from the clean-clone CI run of 2026-12-22 at commit 88affdb
+(`.ci/run`, which runs `signoff run` on both configurations). The commits after it
+change the planted circuit fault and make the criteria testbench give no figure, instead
+of 1e9, where a trimmed trip lies outside its sweep. Every row of signoff/kayak_hold.toml simulates the schematic, with the
+controller's synchronous core through its Verilator model in the macro and zone_live
+benches and as transistor-level kit cells in the power and power-down benches. The zone
+core is drawn (signoff/kh_zone.toml: DRC clean, LVS match, capacitance extracted), but
+the macro still simulates its schematic.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
@@ -33,27 +35,28 @@ but the macro still simulates its schematic.
 | wake, READY after PD falls (us) | < 20 | 18.14 | 18.14 | 18.14 |
 | ready_unsettled_us | 0 | 0 | 0 | 0 |
 | zone at READY (0 cold, 2 hot) | | 2 | 0 | 2 |
-| power (uW) | < 10 at typical | 5.46 | not run | 12.06 (stretch < 15) |
+| power, two sampling periods after the wake-up (uW) | < 10 at typical | 5.11 | not run | 12.03 (stretch < 15) |
 | powerdown_current at 85 C (uA) | < 0.5 | 0.039 | 0.0067 | 0.219 |
 | noise, estimate from .noise plus kT/C (uV) | < 150 | 124.8 | 106.5 | 143.5 |
 | phase margin cold / mid / hot (deg) | > 55 | 79.2 / 72.7 / 72.1 | 73.9 / 71.9 / 72.9 | 75.3 / 68.4 / 69.0 |
 | sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
 | zone_edges, worst of six cases (mV) | < 0.25 | 0.096 | 0.053 | 0.195 |
+| zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0071 / 0.0237 | 0.0069 / 0.0163 | 0.0010 / 0.0235 |
 
 The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) are met on the
-schematic at all five corners, low / high: typical 2.1 / 3.1 C, slow 1.6 / 3.6 C, fast
-6.4 / 2.1 C, skew_sf 1.1 / 1.9 C and skew_fs 2.4 / 3.1 C (criteria testbench,
-`signoff sim` runs of 2026-12-22). The mismatch rows miss: at fast 5 of 20 samples
-leave the high trim range, and at skew_fs single samples reach 13 to 14 C. The npn
-diodes of the zone core settle in two operating points 30 to 50 mV apart in dc
-analyses, which leaves about 2 C of uncertainty on these figures (`doc/failures.rst`).
-The extracted core's criteria rows stay open, because its devices carry other names
-than the schematic's. The live zone change (`zone_live`, mid to cold in the whole macro
-at 0 and -40 C) holds the held error under 0.024 mV at the three corners, and the
-off-corner crossings (`make crossings`, `doc/crossings.rst`) meet every row. The
-detector's crossing equation and its figures are in `doc/zone_core.rst`.
+schematic at all five corners in the same run, low / high: typical 2.1 / 3.1 C, slow
+1.6 / 3.6 C, fast 6.4 / 2.1 C, skew_sf 1.1 / 1.9 C and skew_fs 2.4 / 3.1 C. The
+mismatch rows miss: 24 of the 100 samples give no figure, most of them because the high
+search ends at the coldest code, and errors reach 13.1 C at skew_fs. The npn diodes of
+the zone core settle in two operating points 30 to 50 mV apart in dc analyses, which
+leaves about 2 C of uncertainty on these figures (`doc/failures.rst`). The extracted
+core's criteria rows stay open, because its devices carry other names than the
+schematic's. The off-corner crossings (`make crossings`, `doc/crossings.rst`) meet
+every row, and a 2x change of the detector's output stage moves the trips by up to
+7.3 C (`make output-stage`, `doc/output_stage.rst`). The detector's crossing equation
+and its figures are in `doc/zone_core.rst`.
 
-The controller draws 0.58 uW of the typical power and 1.98 uW at fast. At typical and
+The controller draws 0.63 uW of the typical power and 1.97 uW at fast. At typical and
 fast the zone at READY is hot, because VCTAT still settles from below when the detector
 is first read, and the debounce moves the zone in operation. Rows still open, and the
 parts not built yet (the Python model, the controller's own bench, reset test and flow,
