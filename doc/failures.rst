@@ -415,8 +415,11 @@ Criteria run stops at slow
    measure, so a missing trip leaves no failed measure behind. The run now finishes at
    all five corners in 30 to 60 s (one core), and met the nominal rows there: 2.1 / 3.1 C
    (typical), 1.6 / 3.6 C (slow), 6.4 / 2.1 C (fast), 1.1 / 1.9 C (skew_sf) and
-   2.4 / 3.1 C (skew_fs), low / high. At slow two points of the cold branch still go
-   through the transient fallback, which signoff notes.
+   2.4 / 3.1 C (skew_fs), low / high. At slow and skew_sf a few sweep points still go
+   through the transient fallback, which signoff notes. Of the 100 mismatch samples in
+   the clean-clone CI run of 2026-12-22 at f4331a1, 37 went through it at least once (18
+   at skew_fs, 11 at slow, 4 at skew_sf, 2 each at typical and fast), so operating points
+   without the fallback are not reached in every mode yet.
 
 False output state just after a sweep's first point
    At slow the warm-branch sweep read the high criterion at 74.9 C: HOT was high at the
