@@ -434,8 +434,14 @@ Two operating points of the npn diodes (open)
    lone npn13G2 diode on a current source does not show it. The testbench now resets
    the netlist before every analysis, which makes each figure repeatable. Between the
    testbench without resets and with them, the low falling trip at slow moved from 6.1
-   to 8.4 C and the low error at skew_sf from 2.6 to 1.1 C. The cause is not found, and
-   until it is the criteria figures carry an uncertainty of about 2 C.
+   to 8.4 C and the low error at skew_sf from 2.6 to 1.1 C. The npn currents at
+   tt/1.08 V/-40 C tell the two states apart: in the fresh one the CTAT npn has IC 9.5 nA
+   and IB 17 pA, in the other IC 46 nA and IB -27.7 nA, and the rail npn IC 4.0 against
+   49 nA. A diode-connected device with a forward current of tens of nA cannot have a
+   negative base current of that size, so the second state is a false solution of the
+   npn13G2 model, reached from the previous analysis's solution. What in the model allows
+   it is not found, and until it is the criteria figures carry an uncertainty of about
+   2 C.
 
 Mismatch spread larger than the trim range (open)
    The criterion mismatch rows (20 samples at each of the five corners) miss. In the
