@@ -140,58 +140,55 @@ foreach crit 1 2
       end
     end
   end
-  let vnom = v(vdd)
-  set vnom = "$&vnom"
   set pos$crit = $high
-  if $low = 0
-    reset
-    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-    if $crit = 1
-      alter etl gain = 1
-      alter vclo dc = 0
+  foreach edge 0 30
+    set check = 0
+    if $edge = 0
+      if $low = 0
+        set check = 1
+      end
     else
-      alter eth gain = 1
-      alter vchi dc = 0
+      if $high = 30
+        set check = 1
+      end
     end
-    op
-    if $crit = 1
-      let d = v(warm) - v(half)
-    else
-      let d = v(hot) - v(half)
+    if $check = 1
+      reset
+      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
+      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+      if $crit = 1
+        alter etl gain = 1
+        alter vclo dc = $edge
+      else
+        alter eth gain = 1
+        alter vchi dc = $edge
+      end
+      op
+      if $crit = 1
+        let d = v(warm) - v(half)
+      else
+        let d = v(hot) - v(half)
+      end
+      if $edge = 0
+        if d < 0
+          echo "criterion $crit search: no flip, cold at the first code"
+          set ok = 0
+        end
+      else
+        if d > 0
+          echo "criterion $crit search: no flip, trim range exhausted"
+        else
+          echo "criterion $crit search: flip at the end code"
+          let w = v(xzone.vctat)
+          set vtest$crit = "$&w"
+        end
+        set ok = 0
+      end
     end
-    if d < 0
-      echo "criterion $crit search: no flip, cold at the first code"
-      set ok = 0
-    end
-  end
-  if $high = 30
-    reset
-    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-    if $crit = 1
-      alter etl gain = 1
-      alter vclo dc = 30
-    else
-      alter eth gain = 1
-      alter vchi dc = 30
-    end
-    op
-    if $crit = 1
-      let d = v(warm) - v(half)
-    else
-      let d = v(hot) - v(half)
-    end
-    if d > 0
-      echo "criterion $crit search: no flip, trim range exhausted"
-    else
-      echo "criterion $crit search: flip at the end code"
-      let w = v(xzone.vctat)
-      set vtest$crit = "$&w"
-    end
-    set ok = 0
   end
 end
+let vnom = v(vdd)
+set vnom = "$&vnom"
 
 * TRIP POINTS
 * Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V
@@ -200,9 +197,9 @@ end
 * output first falls through half the supply, linearly between the two points around it. Each sweep
 * starts four steps early and those points are not read, because at slow the points just after the
 * first operating point can settle on a false state of the output stage (HOT low for one or two
-* points, then high again). The error
-* rows rest on sweep 2 in 0.25 C steps, the supply sweeps on 0.5 C steps. The untrimmed and end-code
-* sweeps take 4 C steps, and the step figures are the mean code step between the end codes.
+* points, then high again). The error rows rest on sweep 2 in 0.25 C steps, the supply sweeps on
+* 0.5 C steps. The untrimmed and end-code sweeps take 4 C steps, and the step figures are the mean
+* code step between the end codes. A branches value of 3 keeps the warm branch alone, 4 skips the sweep.
 foreach run 1 2 3 4 7 8
   set start = 75
   set stop = -10
@@ -250,11 +247,6 @@ foreach run 1 2 3 4 7 8
   end
   foreach branch 1 2
     set skip = 0
-    if $branches = 1
-      if $branch = 2
-        set skip = 1
-      end
-    end
     if $branches = 3
       if $branch = 1
         set skip = 1
