@@ -72,12 +72,16 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def wake(table, vdd):
-    time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
-    releases = crossings(time, table["v(pd)"], vdd / 2, rising=False)
+def pd_release(table, vdd):
+    releases = crossings(table["time"], table["v(pd)"], vdd / 2, rising=False)
     if not releases:
         raise FigureError("PD is never released")
-    release = releases[0]
+    return releases[0]
+
+
+def wake(table, vdd):
+    time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
+    release = pd_release(table, vdd)
     falls = [t for t in crossings(time, table["v(sample)"], vdd / 2, rising=False) if t > release]
     if not falls:
         raise FigureError("SAMPLE never falls after the release, so the wake window has no end")
@@ -210,10 +214,7 @@ def leg_zone(table, vdd, when):
 
 def live_figures(table, vdd):
     time = table["time"]
-    releases = crossings(time, table["v(pd)"], vdd / 2, rising=False)
-    if not releases:
-        raise FigureError("PD is never released")
-    release = releases[0]
+    release = pd_release(table, vdd)
     rises = [t for t in crossings(time, table["v(ready)"], vdd / 2, rising=True) if t > release]
     if not rises:
         raise FigureError("READY never rises")

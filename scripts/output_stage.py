@@ -7,6 +7,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from crossings import table
+
 CONFIG = "signoff/kayak_hold.toml"
 DETECTOR = "circuits/kh_detector.spice"
 BENCH = "benches/criteria.sp"
@@ -149,14 +151,6 @@ def add_fixed_bench(config, folder, case, corner, codes):
     with open(path, "w") as handle:
         handle.write(text + f'\n[[bench]]\nname = "criteria_fixed"\ndeck = "{os.path.relpath(deck)}"\n')
     return path
-
-
-def table(header, lines):
-    widths = [max(len(str(line[column])) for line in [header] + lines) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(f"{str(cell):<{width}}" for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return text + [rule, ""]
 
 
 def largest_move(results, fixed):
