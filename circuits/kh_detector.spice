@@ -12,8 +12,26 @@ XRP1 RX RX VDET VDET sg13_lv_pmos w=1u l=4u   ; PMOS unit as a diode, cancels ab
 XRP2 RX RX VDET VDET sg13_lv_pmos w=1u l=4u
 XRP3 RX RX VDET VDET sg13_lv_pmos w=1u l=4u
 XRP4 RX RX VDET VDET sg13_lv_pmos w=1u l=4u
-XRQ1 RX RX VSS VSS npn13G2 Nx=10 selft=0   ; low current density keeps VDET under the slow supply
-XRQ2 RX RX VSS VSS npn13G2 Nx=10 selft=0
+XRQ1 RX RX VSS VSS npn13G2 Nx=1 selft=0   ; 20 units at low current density keep VDET under the slow supply
+XRQ2 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ3 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ4 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ5 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ6 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ7 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ8 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ9 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ10 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ11 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ12 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ13 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ14 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ15 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ16 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ17 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ18 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ19 RX RX VSS VSS npn13G2 Nx=1 selft=0
+XRQ20 RX RX VSS VSS npn13G2 Nx=1 selft=0
 XCDET VDET VSS cap_cmim w=6u l=6u   ; rail decoupling
 XPDD VDET PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; rail to VSS in power-down
 

@@ -443,6 +443,24 @@ Two operating points of the npn diodes (open)
    it is not found, and until it is the criteria figures carry an uncertainty of about
    2 C.
 
+Criteria with the hysteresis live (tried, not kept)
+   To read the trips on the extracted core, where the devices are renumbered and the
+   hysteresis switches cannot be altered by name, we tried a testbench with no device
+   alters at all. The searches were one dc sweep of the code position from the coldest
+   code, and each trip came from a sweep in its own direction (hot to cold for the falling
+   trips, cold to hot for the rising ones) with the hysteresis live. At typical it ran in
+   54 s and gave the same codes and errors within 0.6 C (low 1.9 C, high 2.9 C). It was
+   not kept, for three reasons. At slow the points just after the low criterion snapped
+   held VCTAT at 0.34 V and then let it creep back over five points, with HOT high for
+   three of them; the npn states of the entry above appear at every snap. Starting a
+   second sweep past the snap to read the other output needed a fresh operating point at
+   50 C at ss, which failed with the transient fallback. On the extracted core the npn13G2
+   instances run with self-heating, because the extraction does not carry ``selft=0``, and
+   the first operating point reports that "the temperature limiting function received
+   NaN" before the search sweep stops at the second code. The extracted core gave the
+   same untrimmed (8 and 7 C) and end-code trips (6, 38, 46 and 90 C) as the schematic at
+   typical where it converged.
+
 Mismatch spread larger than the trim range (open)
    The criterion mismatch rows (20 samples at each of the five corners) miss. In the
    clean-clone CI run of 2026-12-22 at 88affdb (schematic) 24 of 100 samples gave no figure, 17 of
