@@ -276,12 +276,12 @@ foreach run 1 2 3 4 7 8
       alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = $length
       alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = $width
       alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin16.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin17.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin18.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xhin20.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xhin20.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xhin21.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xhin21.nsg13_lv_nmos[l] = $length
+      alter @n.xzone.xdet.xhin22.nsg13_lv_nmos[w] = $width
+      alter @n.xzone.xdet.xhin22.nsg13_lv_nmos[l] = $length
       let first = $start + 4*$step
       set first = "$&first"
       dc temp $first $stop -$step

@@ -100,6 +100,9 @@ XLOP17 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
 XLOP18 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
 XLOP19 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
 XLOP20 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
+XLOP21 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
+XLOP22 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
+XLOP23 LOOUT VCTAT VDET VDET sg13_lv_pmos w=1u l=4u
 XLON1 LOOUT VCTAT LON1 VSS sg13_lv_nmos w=1u l=11u   ; one NMOS segment, 1 um wide, in strong inversion at the crossing
 XLON2 LON1 VCTAT LON2 VSS sg13_lv_nmos w=1u l=11u
 XLON3 LON2 VCTAT LON3 VSS sg13_lv_nmos w=1u l=11u
@@ -264,16 +267,20 @@ XHIN44 HIN43 VCTAT HIN44 VSS sg13_lv_nmos w=1u l=11u
 XHIN45 HIN44 VCTAT HIN45 VSS sg13_lv_nmos w=1u l=11u
 XHIN46 HIN45 VCTAT HIN46 VSS sg13_lv_nmos w=1u l=11u
 XHIN47 HIN46 VCTAT HIN47 VSS sg13_lv_nmos w=1u l=11u
-XHIN48 HIN47 VCTAT VSS VSS sg13_lv_nmos w=1u l=11u
-XHISH HIN15 HIOUTB HIN18 VSS sg13_lv_nmos w=0.5u l=0.13u   ; hysteresis segments shorted while cold
-XHISE3 HIN18 HIEG3 HIN26 VSS sg13_lv_nmos w=0.5u l=0.13u   ; extra segments, opened by a negative code
-XHISE2 HIN26 HIEG2 HIN30 VSS sg13_lv_nmos w=0.5u l=0.13u
-XHISE1 HIN30 HIEG1 HIN32 VSS sg13_lv_nmos w=0.5u l=0.13u
-XHISE0 HIN32 HIEG0 HIN33 VSS sg13_lv_nmos w=0.5u l=0.13u
-XHISB3 HIN33 HING3 HIN41 VSS sg13_lv_nmos w=0.5u l=0.13u   ; base segments, shorted by a positive code
-XHISB2 HIN41 HING2 HIN45 VSS sg13_lv_nmos w=0.5u l=0.13u
-XHISB1 HIN45 HING1 HIN47 VSS sg13_lv_nmos w=0.5u l=0.13u
-XHISB0 HIN47 HING0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XHIN48 HIN47 VCTAT HIN48 VSS sg13_lv_nmos w=1u l=11u
+XHIN49 HIN48 VCTAT HIN49 VSS sg13_lv_nmos w=1u l=11u
+XHIN50 HIN49 VCTAT HIN50 VSS sg13_lv_nmos w=1u l=11u
+XHIN51 HIN50 VCTAT HIN51 VSS sg13_lv_nmos w=1u l=11u
+XHIN52 HIN51 VCTAT VSS VSS sg13_lv_nmos w=1u l=11u
+XHISH HIN19 HIOUTB HIN22 VSS sg13_lv_nmos w=0.5u l=0.13u   ; hysteresis segments shorted while cold
+XHISE3 HIN22 HIEG3 HIN30 VSS sg13_lv_nmos w=0.5u l=0.13u   ; extra segments, opened by a negative code
+XHISE2 HIN30 HIEG2 HIN34 VSS sg13_lv_nmos w=0.5u l=0.13u
+XHISE1 HIN34 HIEG1 HIN36 VSS sg13_lv_nmos w=0.5u l=0.13u
+XHISE0 HIN36 HIEG0 HIN37 VSS sg13_lv_nmos w=0.5u l=0.13u
+XHISB3 HIN37 HING3 HIN45 VSS sg13_lv_nmos w=0.5u l=0.13u   ; base segments, shorted by a positive code
+XHISB2 HIN45 HING2 HIN49 VSS sg13_lv_nmos w=0.5u l=0.13u
+XHISB1 HIN49 HING1 HIN51 VSS sg13_lv_nmos w=0.5u l=0.13u
+XHISB0 HIN51 HING0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * HI CRITERION OUTPUT STAGE
 * The first stage runs from VDD through a starved IZONE copy, so it shifts the level and never loads VDET.
