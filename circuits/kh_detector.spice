@@ -1,4 +1,4 @@
-.subckt kh_detector VCTAT IBIAS TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 WARM HOT PD VDD VSS
+.subckt kh_detector VCTAT IBIAS TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 WARM HOT PRECHARGE PD VDD VSS
 
 * POWER-DOWN
 XTDH VDT PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u   ; trim decode supply, off in power-down
@@ -293,5 +293,17 @@ XHINP1 HINM HIOUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XHINP2 HOT PD HINM VDD sg13_lv_pmos w=0.6u l=0.13u
 XHINN1 HOT HIOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XHINN2 HOT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* OUTPUT STAGE BOOST
+* One CTAT unit lifts a stage's drawn output only tens of us after the wake aid at -40 C. BOOST is held
+* low in power-down and during the aid, then rises on IZONE copies, so the stages get a full pull-up
+* for a few us after the aid, longest when cold.
+XBSH BOOSTS PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u   ; off in power-down, where the stage outputs are pulled low
+XBSLO LOS BOOST BOOSTS VDD sg13_lv_pmos w=0.3u l=1u
+XBSHI HIS BOOST BOOSTS VDD sg13_lv_pmos w=0.3u l=1u
+XBSC BOOST IBIAS VDD VDD sg13_lv_pmos w=1.8u l=4u   ; three CTAT units end the boost
+XBSA BOOST PRECHARGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBSD BOOST PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XCBS BOOST VSS cap_cmim w=6u l=6u   ; sets the boost time with the drawn wire
 
 .ends kh_detector

@@ -88,3 +88,16 @@ The first stage of each output runs from VDD through one CTAT unit on the IZONE 
 line, with a diode under its NMOS, so that it switches near the middle of the inverter
 swing where the inverter has gain. The trip move with the stage at half and double
 strength is recorded in ``doc/output_stage.rst`` (``make output-stage``).
+
+A stage draws static current only while its inverter reads hot, and one CTAT unit keeps
+that current small. On the drawn core, though, the first stage's output and its supply
+node carry about 0.15 pF of wire, which one unit (0.8 nA at ss/-40 C) lifts to the NOR's
+threshold only 25 to 30 us after the wake aid, so the detector still read hot at READY.
+Each stage therefore has a boost PMOS from VDD to its supply node, gated by BOOST and in
+series with a PMOS that opens in power-down. BOOST is held low in power-down and during
+the wake aid. After the aid three CTAT units charge it, together with a 54 fF MIM
+capacitor and about 0.12 pF of wire, so the boost fades about 3 us after the aid at
+ff/1.32 V/85 C, 8 us at typical and 25 us at ss/1.08 V/-40 C, where it is needed
+longest (benches/zone_wake.sp at mid code on the extracted core, through a scratch
+configuration, runs of 2026-12-23). At -40 C the detector now reads cold 4.2 to 5 us
+after PD falls. Once BOOST is high the boost PMOS are off and draw no current.
