@@ -63,8 +63,13 @@ CHOT HOT 0 3f
 
 * SOLVER
 * Newton from the first guess alone never converges on this netlist, so every operating point goes
-* straight to gmin stepping.
-.option noopiter
+* straight to gmin stepping. Next to a trip a dc sweep point can need more than the default 50 Newton
+* iterations (cold branch at slow), so itl2 is 500. ngspice's transient fallback stays as the last
+* resort: with it switched off, sweeps of some mismatch samples stop at a trip, where gmin and source
+* stepping fail from the point before and a fresh operating point fails too. itl1 stays at its
+* default: at 500 it made each operating point that still fails cost five times as long, up to 14
+* minutes a run at skew_fs (doc/failures.rst).
+.option noopiter itl2=500
 .nodeset v(xzone.vctat)=0.55 v(xzone.xdet.vdet)=0.85 v(xzone.xdet.rx)=0.52
 
 .control

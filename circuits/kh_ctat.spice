@@ -50,13 +50,9 @@ XSL VCTAT TLB DL VDD sg13_lv_pmos w=0.5u l=0.13u       ; on in TEST_LO
 
 * CTAT DIODE
 * VCTAT is pulled to VSS in power-down. Held at VDD it would leak about 0.5 uA through the inverter gates at 85 C.
-XQ1 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0   ; eight single-emitter units set VCTAT near 0.55 V at 10 C
-XQ2 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
-XQ3 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
-XQ4 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
-XQ5 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
-XQ6 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
-XQ7 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
-XQ8 VCTAT VCTAT VSS VSS npn13G2 Nx=1 selft=0
+* One instance of eight emitters, drawn as eight single-emitter units. The kit draws one 10 % area
+* error for an instance whatever its Nx, which overstates the mismatch of eight units by sqrt(8);
+* eight single-emitter instances doubled the criteria testbench's run time.
+XQ VCTAT VCTAT VSS VSS npn13G2 Nx=8 selft=0   ; emitter count sets VCTAT near 0.55 V at 10 C
 XPDC VCTAT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; npn at zero bias in power-down
 .ends kh_ctat

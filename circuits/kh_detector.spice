@@ -1,4 +1,4 @@
-.subckt kh_detector VCTAT IBIAS TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 WARM HOT PRECHARGE PD VDD VSS
+.subckt kh_detector VCTAT IBIAS TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 WARM HOT PD VDD VSS
 
 * POWER-DOWN
 XTDH VDT PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u   ; trim decode supply, off in power-down
@@ -12,26 +12,10 @@ XRP1 RX RX VDET VDET sg13_lv_pmos w=1u l=4u   ; PMOS unit as a diode, cancels ab
 XRP2 RX RX VDET VDET sg13_lv_pmos w=1u l=4u
 XRP3 RX RX VDET VDET sg13_lv_pmos w=1u l=4u
 XRP4 RX RX VDET VDET sg13_lv_pmos w=1u l=4u
-XRQ1 RX RX VSS VSS npn13G2 Nx=1 selft=0   ; 20 units at low current density keep VDET under the slow supply
-XRQ2 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ3 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ4 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ5 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ6 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ7 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ8 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ9 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ10 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ11 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ12 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ13 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ14 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ15 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ16 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ17 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ18 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ19 RX RX VSS VSS npn13G2 Nx=1 selft=0
-XRQ20 RX RX VSS VSS npn13G2 Nx=1 selft=0
+* Two instances of ten emitters, drawn as twenty single-emitter units; their area mismatch is
+* overstated as for the CTAT diode (kh_ctat).
+XRQ1 RX RX VSS VSS npn13G2 Nx=10 selft=0   ; low current density keeps VDET under the slow supply
+XRQ2 RX RX VSS VSS npn13G2 Nx=10 selft=0
 XCDET VDET VSS cap_cmim w=6u l=6u   ; rail decoupling
 XPDD VDET PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; rail to VSS in power-down
 
@@ -293,17 +277,5 @@ XHINP1 HINM HIOUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XHINP2 HOT PD HINM VDD sg13_lv_pmos w=0.6u l=0.13u
 XHINN1 HOT HIOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XHINN2 HOT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* OUTPUT STAGE BOOST
-* One CTAT unit lifts a stage's drawn output only tens of us after the wake aid at -40 C. BOOST is held
-* low in power-down and during the aid, then rises on IZONE copies, so the stages get a full pull-up
-* for a few us after the aid, longest when cold.
-XBSH BOOSTS PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u   ; off in power-down, where the stage outputs are pulled low
-XBSLO LOS BOOST BOOSTS VDD sg13_lv_pmos w=0.3u l=1u
-XBSHI HIS BOOST BOOSTS VDD sg13_lv_pmos w=0.3u l=1u
-XBSC BOOST IBIAS VDD VDD sg13_lv_pmos w=1.8u l=4u   ; three CTAT units end the boost
-XBSA BOOST PRECHARGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XBSD BOOST PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XCBS BOOST VSS cap_cmim w=6u l=6u   ; sets the boost time with the drawn wire
 
 .ends kh_detector

@@ -69,6 +69,10 @@ Notes
 The sections above are written by ``scripts/crossings.py``. These notes were added to its
 output and must be redone after a new run.
 
+The circuits changed after this run, on 2026-12-23: the low inverter has 23 PMOS units
+and the high chain four more always-on segments, and kh_bias has four times its mirror
+area. The run was not repeated on them.
+
 Each bench ran once per crossing at its nominal point, without mismatch samples. The
 power, criteria and zone_edges benches were not run at the crossings.
 

@@ -22,7 +22,7 @@ design does about it and the test or run that covers it. A covering test marked
      - Inverters sit on the local rail VDET (npn plus NMOS-diode shunt fed by an IZONE
        copy) with level shifters to VDD; VCTAT lowered to about 0.56 V at 10 C.
      - ``criteria`` prints ``low_drift_c`` and ``high_drift_c`` at every corner (exists;
-       1.9 to 2.0 C at the five corners, falling trips). Macro runs with the live
+       2.0 to 3.0 C at the five corners, falling trips, signoff sim of 2026-12-23). Macro runs with the live
        detector at ss/1.32 V/-40 C, tt/1.32 V/-30 C, ff/1.32 V/-40 C and ff/1.08 V/85 C
        and with passives against transistors: ``make crossings``, results in
        ``doc/crossings.rst`` (every row met).
@@ -147,7 +147,7 @@ design does about it and the test or run that covers it. A covering test marked
      - The whole macro gave no figure at the slow corner: its operating point with PD high failed, and a run past it took over 100 minutes.
      - blocking
      - The controller's synchronous core runs through d_cosim as a Verilator model, with every kit cell that drives an analog net kept as transistors. The singular operating point came from nodes between two off devices, whose leakage lies below the solver's resolution; a 1 TOhm shunt on every node fixes it (doc/failures.rst).
-     - ``macro`` at typical, slow and fast (exists): held_error 0.0155 / 0.0166 / 0.0586 mV, about 5 minutes a corner on one core (schematic, signoff sim of 2026-12-22).
+     - ``macro`` at typical, slow and fast (exists): held_error 0.0141 / 0.0159 / 0.0574 mV at typical / slow / fast, 9.4 / 8.7 / 9.8 minutes a corner on one core with the machine's other seven cores busy (schematic, signoff sim of 2026-12-23).
    * - 14
      - The macro bench took 35 to 60 minutes a corner.
      - major
@@ -162,12 +162,12 @@ design does about it and the test or run that covers it. A covering test marked
      - The criteria left the trim range at sf and fs (untrimmed 11.7 to 24.2 C).
      - blocking
      - Second detector: the rail is derived from the crossing, a PMOS diode of the inverters' own unit over a divided VBE, so the PMOS threshold cancels.
-     - ``criteria`` at the five corners (exists). The nominal rows are met at all five; the mismatch rows miss and stay in signoff/pending (doc/failures.rst).
+     - ``criteria`` at the five corners (exists). The nominal rows are met at all five; in the mismatch runs of 2026-12-23 (signoff sim, schematic) 96 of 100 samples give figures, every high error is under 8 C and three low errors are over it (8.11 C at fast, 9.25 and 8.12 C at skew_fs), so the mismatch rows stay in signoff/pending (doc/failures.rst).
    * - 17
      - The detector trips on its output stage, on the slow tail of the inverter's low level.
      - major
      - Output stage from VDD through a starved IZONE copy, with a diode that lifts its threshold to mid-rail of VDET.
-     - ``make output-stage``, results in ``doc/output_stage.rst``: a 2x change moves trips by up to 7.3 C, not the 0.5 C planned (signoff/pending, doc/failures.rst). The criteria operating points converge without the transient fallback except two cold-branch sweep points at slow (doc/failures.rst).
+     - ``make output-stage``, results in ``doc/output_stage.rst``: a 2x change moves trips by up to 7.3 C, not the 0.5 C planned (signoff/pending, doc/failures.rst). The criteria operating points converge without the transient fallback in every nominal run except one point at skew_fs; of the 100 mismatch samples of 2026-12-23, 30 went through it at least once (18 of them at skew_fs) and three stopped where it failed (doc/failures.rst).
    * - 18
      - The held value depended on the acquisition length (0.295 mV off the line at fast after the 30 us wake acquisition).
      - major
@@ -177,12 +177,12 @@ design does about it and the test or run that covers it. A covering test marked
      - The zone rail settled after the controller read it at a cold wake-up, so a cold part could start in a warmer zone.
      - major
      - Wake aid (see 23). At ss/1.08 V/-40 C the zone at READY is cold and the detector stays cold afterwards.
-     - ``macro`` at slow prints zone_at_ready = 0 (exists, signoff sim of 2026-12-22).
+     - ``macro`` at slow prints zone_at_ready = 0 (exists, signoff sim of 2026-12-23).
    * - 20
      - Hot-corner power was twice the typical power.
      - minor
      - The power bench prints each block's supply current.
-     - ``power`` at fast prints each block's current: 12.03 uW, 2.36 times typical, of which the OTA 5.26 uW (3.98 uA) and the controller 1.97 uW (clean-clone CI run of 2026-12-22 at 88affdb, schematic). The 1.5 times target is not reached.
+     - ``power`` at fast prints each block's current: 13.08 uW, 2.43 times the 5.39 uW of typical, with the OTA at 4.40 uA, kh_bias at 3.03 uA, the zone core at 0.95 uA and the controller at 1.97 uW (signoff sim of 2026-12-23, schematic). The 1.5 times target is not reached.
    * - 21
      - A rail of VBE plus a PMOS diode does not fit under 1.08 V at ss/-40 C.
      - blocking
@@ -197,7 +197,7 @@ design does about it and the test or run that covers it. A covering test marked
      - Waiting for the zone rail would push READY past 20 us.
      - major
      - Wake aid: the controller's PRECHARGE output is high from the reset release to the third clock edge, and a 0.3/1 um NMOS pulls the zone gate line down through a few uA, so every copy starts far above IZONE. READY stays at 18.14 us.
-     - ``macro`` at slow prints vctat_read_error_mv and vdet_read_error_mv (-10.7 and -9.6 mV) and zone_at_ready (exists); benches/zone_wake.sp (outside sign-off).
+     - ``macro`` at slow prints vctat_read_error_mv and vdet_read_error_mv (-5.1 and -4.2 mV, signoff sim of 2026-12-23) and zone_at_ready (exists); benches/zone_wake.sp (outside sign-off).
    * - 24
      - The switched controller rail's wake-up was simulated nowhere at slow.
      - major

@@ -292,6 +292,18 @@ Macro testbench time
    at ngspice's default charge tolerance, 4.5 minutes at typical; its held error moved
    from 0.1354 to 0.1376 mV and its other figures by under 0.01 us or 0.001 mV.
 
+Macro testbench near 10 minutes again after the bias grew (open)
+   With kh_bias at four times its mirror area as 112 repeated 0.3/4 um units, the macro
+   at slow did not finish inside its 10 minutes (signoff sim, 2026-12-23, with seven
+   other simulations on the machine's eight cores), against 8.6 minutes for the build
+   before under the same load. The netlist held 526 low-voltage MOSFETs, 107 of them
+   the bias units. Fix: each mirror group of kh_bias is one kit instance with m set to
+   its unit count, which the kit's mismatch model scales by 1/sqrt(m W L) as for m
+   separate units. With that and the grouped npn instances of the entry on single-emitter
+   npn below, the macro took 8.8 minutes at slow, 9.6 at typical and 9.2 at fast with
+   six to nine other simulations on the machine (signoff sim, 2026-12-23), which leaves
+   little margin under the 10 minutes (open).
+
 Zone core read before its rail has come up at ss/-40 C (open)
    At ss/1.08 V/-40 C, VDET and VCTAT are still 0.87 V and 0.54 V below their settled
    values at the first detector reading (8th counted edge, 7.1 us after PD falls), and
@@ -421,6 +433,50 @@ Criteria run stops at slow
    at skew_fs, 11 at slow, 4 at skew_sf, 2 each at typical and fast), so operating points
    without the fallback are not reached in every mode yet.
 
+Single-emitter npn instances doubled the criteria time (tried, not kept)
+   The CTAT diode and the rail npn were written as eight and twenty single-emitter
+   npn13G2 instances, as drawn, because the kit draws one 10 % area error for an
+   instance whatever its emitter count, so a grouped instance carries sqrt(Nx) times
+   the mismatch of its units. Each VBIC instance brings its own internal and thermal
+   nodes, and the nominal criteria run at typical took 138 s of CPU against 75 s with
+   the grouped instances (signoff sim of both builds on 2026-12-23, schematic). With 105
+   criteria runs in CI that is over 200 CPU minutes for the criteria alone, against a
+   budget of 180 for the whole of CI. The schematic is back to one instance of eight
+   emitters and two of ten, which overstates the npn part of the mismatch; the layout
+   still draws single-emitter units, and LVS matches the grouped instances to them.
+
+Criteria sweeps without the transient fallback (tried, not kept)
+   With ngspice's transient fallback switched off (``optran 0 1 1 0 1u 0``), the nominal
+   criteria run at slow stopped in the cold-branch trimmed sweep at 59.75 C, 0.1 C above
+   the high rising trip, and at skew_fs a search operating point in TEST_HI failed gmin
+   and source stepping (signoff sim and the same decks run alone, schematic, 2026-12-23).
+   Raising ngspice's operating-point and dc-sweep iteration limits to 500 (itl1, itl2)
+   made both converge by Newton at every point. With that the cold-branch sweep at slow
+   gave a high rising trip of 59.86 C, against 59.38 C from the same sweep that had gone
+   on from the fallback, 0.5 C apart. The fallback stayed off for a mismatch trial at
+   typical, and there the warm-branch sweep of one sample stopped at 10.25 C, at its low
+   falling trip: gmin and source stepping failed from the point before, 3000 iterations
+   did not help, and a fresh sweep started at 10.25 or 11.25 C failed its first point.
+   gmin at 1e-11 S instead of 1e-12 S carried that sweep through in a quarter of the
+   time, moving VCTAT by at most 0.06 mV along it, but then the nominal warm-branch sweep
+   at typical stopped in the same way. Since signoff voids a run on any ngspice error, a
+   retry inside the testbench cannot rescue such a run. The criteria testbench therefore
+   keeps the fallback as the last resort. With itl1 also at 500 each operating point
+   that still failed first ran through 500 iterations in every gmin step, and a run at
+   skew_fs took 9 to 14 minutes (signoff sim, 2026-12-23, eight simulations on eight
+   cores), so only itl2 is raised, to 500. With itl2 at 100 the cold-branch sweep at
+   slow still went through the fallback, and the nominal high error there came out
+   3.88 C against 4.86 C converged by Newton, a full degree apart. Operating points
+   without the fallback in every mode stay open.
+
+   At skew_fs the fallback is mostly needed by the searches: in sample 7 eight of the ten
+   search operating points went through it, all at codes next to the flip, where the
+   output sits on the inverter's steep transition at 27 C. The same deck converged by
+   gmin stepping alone at codes seven or more steps away. 18 of the 20 skew_fs samples
+   use the fallback, and a skew_fs run took two to four times as long as one at
+   typical. A search by one dc sweep of the code position, which continues from point to
+   point as the trip sweeps do, is the next step; it was not tried.
+
 False output state just after a sweep's first point
    At slow the warm-branch sweep read the high criterion at 74.9 C: HOT was high at the
    first point, low for the next one or two and high again after. Fix: every sweep starts
@@ -463,11 +519,9 @@ Criteria with the hysteresis live (tried, not kept)
 
 Mismatch spread larger than the trim range (open)
    The criterion mismatch rows (20 samples at each of the five corners) miss. In the
-   clean-clone CI run of 2026-12-22 at 88affdb (schematic) 24 of 100 samples gave no figure, 17 of
-   them because the high search ended at the coldest code (7 at typical, 5 at fast), and
-   the samples with figures reached 13.1 C at skew_fs, with 4 low errors over 8 C at slow
-   and 5 at skew_fs. The codes found spread with a sigma of about 4 codes. Some of the
-   large errors are about the size of the npn two-state shift above. Attempts so far:
+   clean-clone CI run of 2026-12-22 at 88affdb (schematic) 24 of 100 samples gave no
+   figure, 17 of them because the high search ended at the coldest code, and the samples
+   with figures reached 13.1 C at skew_fs. Attempts:
 
    1. First detector, rail of VBE plus an NMOS diode: untrimmed spread 14 to 24 C over
       the five corners, out of the trim range at sf and fs.
@@ -476,11 +530,29 @@ Mismatch spread larger than the trim range (open)
       no figure (criteria testbench with measures and the transient fallback).
    3. Criteria testbench rebuilt to converge and read the trips from vectors: nominal
       rows met and counted at all five corners, mismatch misses as above.
+   4. The mismatch was split by source: on the sample decks the threshold and mobility
+      offsets of one group of devices at a time were set to zero with alter. kh_bias
+      came first, through the IZONE current (about 0.4 codes per percent; one sample
+      with IZONE 17 % low read VDET - VCTAT 12 mV low and found a code 7 steps off),
+      then the rail PMOS, then the npn area; the inverter devices added almost nothing.
+      Fix: kh_bias at four times its mirror area, and the trim range recentred on the
+      corners' nominal codes (low inverter 23 PMOS units instead of 20, four more
+      always-on segments in the high chain). In the mismatch runs of 2026-12-23 (signoff
+      sim, 20 samples a corner, schematic) 96 of 100 samples give figures. Typical meets
+      both rows (low up to 4.62 C, high up to 5.88 C). slow meets both on 19 samples; the
+      20th found its high flip at the warmest code. fast misses the low row by one sample
+      at 8.11 C (high up to 6.63 C). skew_sf meets both on 19 samples; the 20th stopped
+      where the transient fallback failed. skew_fs has two such runs and two low errors
+      over 8 C (9.25 and 8.12 C); its high errors reach 7.88 C. Every high error is now
+      under 8 C.
 
-   The trim range is also off centre (untrimmed criteria 7 to 8 C warm at typical,
-   doc/zone_core.rst). A recentred chain needs more always-on segments, which adds gate
-   load on VCTAT that the wake-up at slow cannot take (see the VCTAT load entry above),
-   so it was not tried.
+   The codes found still spread with a sigma of up to 3.4 codes (low) and 5.0 codes
+   (high), more than the trim range is sized for (doc/zone_core.rst). The npn13G2
+   instances carry one area error for all their emitters, which overstates the npn part.
+   The low error at fast is mostly systematic: the falling trip lands about 3.4 C warm
+   and the hysteresis adds 3.3 C, so a retune of the TEST_LO ratio could centre it (not
+   tried). Of the remaining misses, three are runs that stopped where the transient
+   fallback failed, which the entry on the criteria sweeps without the fallback treats.
 
 Zone core layout
 ----------------
@@ -518,6 +590,22 @@ Wiring capacitance of the first routing
    VCTAT 0.67 pF) at twice the area. 0.35 pF of what is left couples VCTAT to VDET,
    the gates of the inverter legs to their own well, and is still open.
 
+Drawn core read hot at READY time at ss/-40 C (open)
+   With kayak_hold's kh_zone pointed at the drawn core through a scratch configuration
+   (benches/zone_wake.sp at mid code, 2026-12-23), the detector at ss/1.08 V/-40 C still
+   read hot when READY rises in the macro, 18 us after PD falls. The first stage of each
+   output and its supply node carry about 0.15 pF of wire on the drawn core, and the one
+   CTAT unit that feeds the stage (0.8 nA there) lifted it to the NOR's threshold only
+   25 to 30 us after the wake aid. Tried: a boost PMOS from VDD to each stage's supply
+   node, gated by BOOST, which was held low in power-down and during the wake aid and
+   then charged by three CTAT units into a 54 fF MIM capacitor. On the drawn core the
+   detector then read cold 4.2 to 5 us after PD falls at ss/-40 C. Not kept: on the
+   schematic the zone_live testbench at ss/1.08 V/-40 C stopped at 61.5 us with
+   "timestep too small" with the boost, and ran through without it (signoff sim and the
+   same deck with the boost devices deleted, 2026-12-23). The signed-off macro benches
+   simulate the schematic core, where the detector reads cold at READY at slow
+   (signoff/pending, kh_zone_layout).
+
 Output stage strength moves the trips (open)
    With the first stage of both criteria (XLOLIM, XLOBUFP/N/D and the HI ones) at half
    and at double width, the trips moved by up to 7.3 C at fast (half width, nominal
@@ -530,6 +618,16 @@ Output stage strength moves the trips (open)
    which points to the false output-stage states of the warm-branch sweep above. The
    cause is not found. Next step: a dc sweep of LOOUT against the stage's switching
    point on both branches for each width.
+
+   A second stage was tried on a copy of the detector as it stood before the 23-unit low
+   inverter: a PMOS pair of the inverters' unit compares the inverter output with the
+   rail diode's node RX, and a 1:1 NMOS mirror behind it pulls the stage output down
+   against a CTAT unit at twice W and L, half the pair's tail. In ``make output-stage``
+   on that copy (schematic, 2026-12-23) every trip stayed within 0.5 C at slow and fast
+   and at the high trips at typical, but the low falling trip at typical moved +1.75 C
+   at half and +2.0 C at double width, both the same way, which points at the nominal
+   run rather than at the stage. Not kept: the copy predates the present low inverter
+   and high chain, and was not repeated on them.
 
 Planted fault that crashed instead of failing
    The first planted circuit fault moved one of the three CTAT units that TEST_HI keeps

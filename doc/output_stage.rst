@@ -56,3 +56,13 @@ Rows of the criteria testbench missed on a copy:
 - half at typical: ``criterion_low, missed on the schematic: 9.125 C (at most 8) at typical temp=27 vdd=1.2``
 
 Each run took between 41 and 75 s.
+
+Notes
+-----
+
+The sections above are written by ``scripts/output_stage.py`` (``make output-stage``). This
+note was added to its output and must be redone after a new run.
+
+The circuits changed after this run, on 2026-12-23: the low inverter has 23 PMOS units
+and the high chain four more always-on segments, and kh_bias has four times its mirror
+area. The run was not repeated on them.

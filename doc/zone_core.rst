@@ -2,11 +2,12 @@ Zone core
 =========
 
 The zone core (kh_zone) holds the CTAT generator (kh_ctat) and the detector
-(kh_detector). An npn13G2 diode of eight emitters, fed by PMOS units from the IZONE gate
-line, gives VCTAT. Two PMOS-skewed inverters compare VCTAT with their crossing voltage
-on a local rail VDET. The low inverter (20 PMOS units) sets the low criterion near
-10 C and the high inverter (3 PMOS units) the high criterion near 55 C. Each inverter
-drives a level-shifting stage and a NOR with PD to WARM or HOT.
+(kh_detector). An npn13G2 diode of eight emitters, fed by PMOS units from the IZONE
+gate line, gives VCTAT. Two PMOS-skewed inverters compare VCTAT with their
+crossing voltage on a local rail VDET. The low inverter (23 PMOS units over a chain of
+48 NMOS segments) sets the low criterion near 10 C and the high inverter (2 PMOS units
+over 52 segments) the high criterion near 55 C. Each inverter drives a level-shifting
+stage and a NOR with PD to WARM or HOT.
 
 Crossing voltage
 ----------------
@@ -21,65 +22,89 @@ over a chain of Ns segments has, in strong inversion,
 
    V_X = V_{DET} - |V_{Tp}| - \frac{V_{DET} - |V_{Tp}| - V_{Tn}}{1 + k}
 
-The rail is a diode of the same PMOS unit over two npn13G2 of ten emitters, fed from an
-IZONE copy, so VDET = V_RX + abs(VTp) + V_ov,d, with V_RX the npn diode voltage and
-V_ov,d the overdrive of the rail diode. Then
+The rail is a diode of four of the same PMOS units in parallel over two npn13G2 of ten
+emitters each, fed from an IZONE copy, so VDET = V_RX + abs(VTp) + V_ov,d, with V_RX the npn
+diode voltage and V_ov,d the overdrive of the rail diode. Then
 
 .. math::
 
    V_X = V_{RX} + V_{ov,d} - \frac{V_{RX} + V_{ov,d} - V_{Tn}}{1 + k}
 
 and abs(VTp) drops out. VTn is left with the weight 1/(1+k), the NMOS threshold error
-term. Taking the electron-to-hole mobility ratio as about 3.3, k is about 26 for the low
-inverter at its typical code (20 units, 41 segments) and about 10 for the high inverter
-(3 units, 43 segments). A VTn shift of 40 mV between process corners then moves the low
-crossing by 1.5 mV and the high one by 3.7 mV, that is 0.8 C and 2 C at the net slopes
-below. The trim is sized from the simulated spread, which is larger: the PMOS units run
-in moderate inversion at the crossing, and their overdrive differs from the rail
-diode's, which the square law above leaves out.
+term. A chain has always-on segments (15 low, 19 high), three hysteresis segments that
+are shorted while the output reads cold, fifteen extra segments that a negative code
+opens one a step and fifteen base segments that a positive code shorts one a step. At
+the typical codes (low -3, high -2, see the figures) the warm branch has Ns = 36 and 39.
+Taking the electron-to-hole mobility ratio as about 3.3, k is then about 26 for the low
+inverter and about 8 for the high one. A VTn shift of 40 mV between process corners
+moves the low crossing by 1.5 mV and the high one by 4.4 mV, that is 0.7 C and 2.7 C at
+the net slopes below. The trim is sized from the simulated spread, which is larger: the
+PMOS units run in moderate inversion at the crossing, and their overdrive differs from
+the rail diode's, which the square law above leaves out.
 
 Figures
 -------
 
 All figures are from the schematic, printed by the criteria testbench
-(``signoff sim signoff/kayak_hold.toml criteria --corner C --samples 0``, runs of
-2026-12-22) at 27 C and 1.2 V after the one-point trim. VDET is also printed at
-ss/1.08 V/-40 C and ff/1.32 V/85 C, where the rail is closest to its limits.
+(``signoff sim signoff/kayak_hold.toml criteria --corner C --samples 20``, runs of
+2026-12-23) at 27 C and 1.2 V after the one-point trim, from the run without mismatch
+at each corner. VDET is also printed at 1.08 V/-40 C and 1.32 V/85 C, where the rail is
+closest to its limits. The untrimmed and end-code trips come from sweeps in 4 C steps;
+the errors, hysteresis and supply drift from sweeps in 0.25 and 0.5 C steps.
 
-=======================  =======  =======  =======  =======  =======
-Figure                   typical  slow     fast     skew_sf  skew_fs
-=======================  =======  =======  =======  =======  =======
-Code found, low / high   -8 / -10 -3 / 1   -3 / -9  -5 / -6  -8 / -10
-VDET at 10 C (V)         0.839    0.895    0.781    0.814    0.860
-dVDET/dT (mV/K)          -0.74    -0.78    -0.82    -0.78    -0.71
-VDET at 1.08 V, -40 C    0.909    0.966    0.821    0.889    0.917
-  its slope (mV/K)       -1.24    -1.42    +0.20    -1.42    -0.61
-VDET at 1.32 V, 85 C     0.781    0.837    0.719    0.753    0.805
-  its slope (mV/K)       -1.09    -1.04    -0.98    -1.11    -1.03
-Net slope, low (mV/K)    -1.97    -1.95    -2.41    -1.97    -2.10
-Net slope, high (mV/K)   -1.78    -1.53    -2.04    -1.60    -1.95
-Untrimmed, low (C)       8        0        7.9      4        8
-Untrimmed, high (C)      7        -1       6.3      3        7
-Hysteresis, low (C)      2.75     1.75     3.08     0.75     2.75
-Hysteresis, high (C)     2.93     4.00     3.01     3.25     2.99
-Zone core current (uA)   0.314    0.292    0.347    0.315    0.316
-=======================  =======  =======  =======  =======  =======
+============================  ===========  ===========  ===========  ===========  ===========
+Figure                        typical      slow         fast         skew_sf      skew_fs
+============================  ===========  ===========  ===========  ===========  ===========
+Code found, low / high        -3 / -2      1 / 7        0 / -1       -1 / 1       -3 / -1
+Error, low / high (C)         3.88 / 2.12  2.62 / 4.86  6.63 / 2.58  4.12 / 3.12  4.37 / 2.85
+VDET at 10 C (V)              0.839        0.893        0.781        0.814        0.860
+dVDET/dT (mV/K)               -0.65        -0.65        -0.70        -0.70        -0.62
+VDET at 1.08 V, -40 C         0.907        0.965        0.818        0.888        0.914
+  its slope (mV/K)            -1.22        -1.40        +0.33        -1.40        -0.54
+VDET at 1.32 V, 85 C          0.787        0.843        0.728        0.760        0.812
+  its slope (mV/K)            -1.02        -0.98        -0.86        -1.05        -0.93
+VCTAT at 10 C (V)             0.564        0.569        0.556        0.567        0.560
+Net slope, low (mV/K)         -2.15        -2.06        -2.43        -2.03        -2.30
+Net slope, high (mV/K)        -1.65        -1.48        -1.93        -1.54        -1.77
+Untrimmed, low (C)            4.0          0.0          4.0          0.0          4.0
+Untrimmed, high (C)           3.0          -5.0         -1.0         -1.0         3.0
+Hysteresis, low (C)           3.00         3.25         3.27         3.25         3.22
+Hysteresis, high (C)          3.25         4.24         3.38         3.50         3.45
+Step, low / high (C)          1.07 / 1.20  1.07 / 1.20  1.07 / 1.20  1.20 / 1.20  1.07 / 1.20
+Low at codes -15 / +15 (C)    2 / 34       -2 / 30      2 / 34       -2 / 34      2 / 34
+High at codes -15 / +15 (C)   42 / 78      34 / 70      42 / 78      42 / 78      42 / 78
+Supply drift, low / high (C)  2.50 / 2.50  2.50 / 3.00  1.96 / 2.00  2.50 / 2.50  2.00 / 2.49
+Zone core current (uA)        0.334        0.309        0.374        0.335        0.337
+============================  ===========  ===========  ===========  ===========  ===========
 
 The net slope is the CTAT slope minus the slope of the crossing voltage at the trip, and
 it stays above the 1 mV/K that the trim steps need. VDET stays under 0.98 V at
-ss/1.08 V/-40 C. The rail is not flat within 0.3 mV/K as planned: it falls by 0.7 to
-0.8 mV/K, because the npn diode under the PMOS diode is itself CTAT. This slope is part of
-the crossing's slope and is already in the net slope above.
+ss/1.08 V/-40 C. The rail is not flat within 0.3 mV/K as planned: it falls by about
+0.65 mV/K at 1.2 V, because the npn diode under the PMOS diode is itself CTAT. This
+slope is part of the crossing's slope and is already in the net slope above.
 
 Trim
 ----
 
-A code moves the chain by one segment a step. Codes -15 to +15 cover 6 to 38 C for the
-low criterion and 46 to 86 C for the high one at typical, so about 1.1 and 1.3 C a code.
-The range is off centre: the untrimmed criteria sit 7 to 8 C warm at typical and fast, and
-only 4 C (low) and 9 C (high) of range remain on the cold side. With mismatch the high
-search at fast leaves the range in 5 of 20 samples (see ``signoff/pending`` and
-``doc/failures.rst``).
+A code moves the chain by one segment a step, about 1.1 C for the
+low criterion and 1.2 C for the high one at every corner, well under the 2 C allowed.
+The untrimmed criteria spread over 0 to 4 C (low) and -5 to 3 C (high) across the five
+corners. Codes -15 and +15 put the low criterion at -2 to 2 C and 30 to 34 C, and the
+high one at 34 to 42 C and 70 to 78 C (table above), and the nominal codes found lie
+between -3 and +7.
+
+Mismatch moves the codes found more than the process corners do. Over the 20 samples
+of each corner the code found has a sigma of 2.8 to 3.4 codes for the low criterion and
+3.7 to 5.0 codes for the high one (mismatch runs of the same signoff sim), that is up to
+6 C at skew_fs for the high criterion. Sized as planned, from the untrimmed spread plus
+three sigma with 25 % margin, the high criterion would need about 29 C on each side and
+the low one about 18 C, against 8 to 21 C on the cold side and 15 to 24 C on the warm
+side here: the range is not sized to that rule.
+In the runs, one sample of 100 (slow) found its high flip only at the warmest code, and
+no sample ran out at the cold end. The npn13G2 instances of the schematic carry one area
+error for all their emitters (kh_ctat), which overstates this spread. Widening the range
+adds always-on segments and gate load on VCTAT, which the wake-up at slow has to carry
+(doc/failures.rst).
 
 Output stage
 ------------
@@ -92,12 +117,10 @@ strength is recorded in ``doc/output_stage.rst`` (``make output-stage``).
 A stage draws static current only while its inverter reads hot, and one CTAT unit keeps
 that current small. On the drawn core, though, the first stage's output and its supply
 node carry about 0.15 pF of wire, which one unit (0.8 nA at ss/-40 C) lifts to the NOR's
-threshold only 25 to 30 us after the wake aid, so the detector still read hot at READY.
-Each stage therefore has a boost PMOS from VDD to its supply node, gated by BOOST and in
-series with a PMOS that opens in power-down. BOOST is held low in power-down and during
-the wake aid. After the aid three CTAT units charge it, together with a 54 fF MIM
-capacitor and about 0.12 pF of wire, so the boost fades about 3 us after the aid at
-ff/1.32 V/85 C, 8 us at typical and 25 us at ss/1.08 V/-40 C, where it is needed
-longest (benches/zone_wake.sp at mid code on the extracted core, through a scratch
-configuration, runs of 2026-12-23). At -40 C the detector now reads cold 4.2 to 5 us
-after PD falls. Once BOOST is high the boost PMOS are off and draw no current.
+threshold only 25 to 30 us after the wake aid, so the drawn detector still reads hot
+when READY rises at ss/1.08 V/-40 C (benches/zone_wake.sp at mid code on the extracted
+core, through a scratch configuration that points kayak_hold's kh_zone at the layout,
+runs of 2026-12-23). A boost of the stage supply after the wake aid mended that, but
+stopped the zone_live testbench at slow and was not kept (``doc/failures.rst``). The
+signed-off macro benches still simulate the schematic core (``signoff/pending``,
+kh_zone_layout).

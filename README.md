@@ -20,41 +20,48 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-22 at commit 88affdb
-(`.ci/run`, which runs `signoff run` on both configurations). The commits after it
-change the planted circuit fault and make the criteria testbench give no figure, instead
-of 1e9, where a trimmed trip lies outside its sweep. Every row of signoff/kayak_hold.toml simulates the schematic, with the
-controller's synchronous core through its Verilator model in the macro and zone_live
-benches and as transistor-level kit cells in the power and power-down benches. The zone
-core is drawn (signoff/kh_zone.toml: DRC clean, LVS match, capacitance extracted), but
-the macro still simulates its schematic.
+The figures below come from `signoff sim` runs of 2026-12-23 on the circuits and
+benches of this commit, one bench and corner at a time (the commands of `signoff run`,
+without the sign-off verdicts). Every row of signoff/kayak_hold.toml simulates the
+schematic, with the controller's synchronous core through its Verilator model in the
+macro and zone_live benches and as transistor-level kit cells in the power and
+power-down benches. The zone core is drawn (signoff/kh_zone.toml: DRC clean, LVS match,
+capacitance extracted), but the macro still simulates its schematic. The macro, power,
+power-down, noise, stability, sampler, zone_edges and zone_live runs held a boost of the
+detector's output stages that was removed afterwards, because it stopped the zone_live
+testbench at ss/1.08 V/-40 C (`doc/failures.rst`); the -40 C figures of zone_live are
+missing for that reason. The boost is off in every dc analysis of the criteria
+testbench.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0155 | 0.0166 | 0.0586 |
+| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0144 | 0.0156 | 0.0560 |
 | wake, READY after PD falls (us) | < 20 | 18.14 | 18.14 | 18.14 |
 | ready_unsettled_us | 0 | 0 | 0 | 0 |
 | zone at READY (0 cold, 2 hot) | | 2 | 0 | 2 |
-| power, two sampling periods after the wake-up (uW) | < 10 at typical | 5.11 | not run | 12.03 (stretch < 15) |
-| powerdown_current at 85 C (uA) | < 0.5 | 0.039 | 0.0067 | 0.219 |
-| noise, estimate from .noise plus kT/C (uV) | < 150 | 124.8 | 106.5 | 143.5 |
-| phase margin cold / mid / hot (deg) | > 55 | 79.2 / 72.7 / 72.1 | 73.9 / 71.9 / 72.9 | 75.3 / 68.4 / 69.0 |
+| power, two sampling periods after the wake-up (uW) | < 10 at typical | 5.39 | not run | 13.08 (stretch < 15) |
+| powerdown_current at 85 C (uA) | < 0.5 | 0.040 | 0.0067 | 0.219 |
+| noise, estimate from .noise plus kT/C (uV) | < 150 | 124.6 | 104.8 | 143.9 |
+| phase margin cold / mid / hot (deg) | > 55 | 79.4 / 72.9 / 72.1 | 74.0 / 71.9 / 72.9 | 75.9 / 68.7 / 68.7 |
 | sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
-| zone_edges, worst of six cases (mV) | < 0.25 | 0.096 | 0.053 | 0.195 |
-| zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0071 / 0.0237 | 0.0069 / 0.0163 | 0.0010 / 0.0235 |
+| zone_edges, worst of six cases (mV) | < 0.25 | 0.0287 | 0.0286 | 0.1139 |
+| zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0055 / no figure | 0.0067 / no figure | 0.0039 / no figure |
 
 The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) are met on the
-schematic at all five corners in the same run, low / high: typical 2.1 / 3.1 C, slow
-1.6 / 3.6 C, fast 6.4 / 2.1 C, skew_sf 1.1 / 1.9 C and skew_fs 2.4 / 3.1 C. The
-mismatch rows miss: 24 of the 100 samples give no figure, most of them because the high
-search ends at the coldest code, and errors reach 13.1 C at skew_fs. The npn diodes of
-the zone core settle in two operating points 30 to 50 mV apart in dc analyses, which
-leaves about 2 C of uncertainty on these figures (`doc/failures.rst`). The extracted
-core's criteria rows stay open, because its devices carry other names than the
-schematic's. The off-corner crossings (`make crossings`, `doc/crossings.rst`) meet
-every row, and a 2x change of the detector's output stage moves the trips by up to
-7.3 C (`make output-stage`, `doc/output_stage.rst`). The detector's crossing equation
-and its figures are in `doc/zone_core.rst`.
+schematic at all five corners, low / high: typical 3.88 / 2.12 C, slow 2.62 / 4.86 C,
+fast 6.63 / 2.58 C, skew_sf 4.12 / 3.12 C and skew_fs 4.37 / 2.85 C. Of the 100
+mismatch samples, 96 give figures; every high error is under 8 C, and three low errors
+are over it (8.11 C at fast, 9.25 and 8.12 C at skew_fs), so the mismatch rows stay
+open. Of the four samples without figures, one found its high flip only at the warmest
+trim code and three stopped where ngspice's transient fallback failed. The schematic's
+npn13G2 instances carry one area error for all their emitters, which overstates the
+mismatch (`doc/failures.rst`). The extracted core's criteria rows stay open, because its
+devices carry other names than the schematic's and its npn13G2 lose `selft=0`. The
+off-corner crossings (`make crossings`, `doc/crossings.rst`) met every row and a 2x
+change of the detector's output stage moved the trips by up to 7.3 C
+(`make output-stage`, `doc/output_stage.rst`), both on the circuits of 2026-12-22 and
+not repeated since. The detector's crossing equation and its figures are in
+`doc/zone_core.rst`.
 
 The controller draws 0.63 uW of the typical power and 1.97 uW at fast. At typical and
 fast the zone at READY is hot, because VCTAT still settles from below when the detector
@@ -83,8 +90,9 @@ IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the su
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
 controller's gate netlist stops with "timestep too small" at CLK edges without them
 (`doc/failures.rst`). The macro testbench runs the controller's synchronous core as
-its Verilator model and takes about 5 minutes a corner on one core; the power testbench,
-with every controller cell as transistors, about 17 minutes.
+its Verilator model and takes 8.8 to 9.6 minutes a corner on one core with the machine's
+other cores busy (signoff sim, 2026-12-23); the power testbench, with every controller
+cell as transistors, 30 to 34 minutes under the same load.
 The power-down and zone_live testbenches add `noopiter`, without which their operating
 points fail at ss, and the criteria testbench resets the netlist before every analysis
 and runs every temperature sweep from the hot end. The kit computes junction areas and perimeters
