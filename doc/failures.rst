@@ -302,7 +302,12 @@ Macro testbench near 10 minutes again after the bias grew (open)
    separate units. With that and the grouped npn instances of the entry on single-emitter
    npn below, the macro took 8.8 minutes at slow, 9.6 at typical and 9.2 at fast with
    six to nine other simulations on the machine (signoff sim, 2026-12-23), which leaves
-   little margin under the 10 minutes (open).
+   little margin under the 10 minutes. In the clean-clone CI run of 2026-12-23 at 65f90fc,
+   with the other benches running beside it, the macro finished at slow in 9.9 minutes
+   and did not finish inside 10 minutes at typical and fast, so CI failed on the macro
+   rows there (open). Next steps: fewer device evaluations in the blocks that are not
+   drawn (kit instances with m for repeated units of kh_ota and kh_sampler), or fewer
+   timepoints at the clock edges.
 
 Zone core read before its rail has come up at ss/-40 C (open)
    At ss/1.08 V/-40 C, VDET and VCTAT are still 0.87 V and 0.54 V below their settled

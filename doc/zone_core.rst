@@ -50,7 +50,10 @@ All figures are from the schematic, printed by the criteria testbench
 2026-12-23) at 27 C and 1.2 V after the one-point trim, from the run without mismatch
 at each corner. VDET is also printed at 1.08 V/-40 C and 1.32 V/85 C, where the rail is
 closest to its limits. The untrimmed and end-code trips come from sweeps in 4 C steps;
-the errors, hysteresis and supply drift from sweeps in 0.25 and 0.5 C steps.
+the errors, hysteresis and supply drift from sweeps in 0.25 and 0.5 C steps. These runs
+held an output-stage boost (``doc/failures.rst``) that is off in every dc analysis and
+was removed afterwards. The clean-clone CI run of 2026-12-23 at 65f90fc, without it,
+gave the same nominal errors except the high one at slow (4.38 C) and at fast (2.54 C).
 
 ============================  ===========  ===========  ===========  ===========  ===========
 Figure                        typical      slow         fast         skew_sf      skew_fs

@@ -20,38 +20,38 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-23 on the circuits and
-benches of this commit, one bench and corner at a time (the commands of `signoff run`,
-without the sign-off verdicts). Every row of signoff/kayak_hold.toml simulates the
-schematic, with the controller's synchronous core through its Verilator model in the
-macro and zone_live benches and as transistor-level kit cells in the power and
-power-down benches. The zone core is drawn (signoff/kh_zone.toml: DRC clean, LVS match,
-capacitance extracted), but the macro still simulates its schematic. The macro, power,
-power-down, noise, stability, sampler, zone_edges and zone_live runs held a boost of the
-detector's output stages that was removed afterwards, because it stopped the zone_live
-testbench at ss/1.08 V/-40 C (`doc/failures.rst`); the -40 C figures of zone_live are
-missing for that reason. The boost is off in every dc analysis of the criteria
-testbench.
+The figures below come from the clean-clone CI run of 2026-12-23 at commit 65f90fc
+(`.ci/run`, `signoff run` on both configurations), except the macro's figures at
+typical and fast: in that run the macro testbench did not finish inside its 10 minutes
+at those two corners, so CI failed there, and their figures come from `signoff sim`
+runs of the same day on the build just before, which still held an output-stage boost
+in the detector that was removed afterwards (`doc/failures.rst`). Every row of
+signoff/kayak_hold.toml simulates the schematic, with the controller's synchronous core
+through its Verilator model in the macro and zone_live benches and as transistor-level
+kit cells in the power and power-down benches. The zone core is drawn
+(signoff/kh_zone.toml: DRC clean, LVS match, capacitance extracted), but the macro still
+simulates its schematic.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0144 | 0.0156 | 0.0560 |
-| wake, READY after PD falls (us) | < 20 | 18.14 | 18.14 | 18.14 |
-| ready_unsettled_us | 0 | 0 | 0 | 0 |
-| zone at READY (0 cold, 2 hot) | | 2 | 0 | 2 |
+| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0144 (boost build) | 0.0156 | 0.0560 (boost build) |
+| wake, READY after PD falls (us) | < 20 | 18.14 (boost build) | 18.14 | 18.14 (boost build) |
+| ready_unsettled_us | 0 | 0 (boost build) | 0 | 0 (boost build) |
+| zone at READY (0 cold, 2 hot) | | 2 (boost build) | 0 | 2 (boost build) |
 | power, two sampling periods after the wake-up (uW) | < 10 at typical | 5.39 | not run | 13.08 (stretch < 15) |
 | powerdown_current at 85 C (uA) | < 0.5 | 0.040 | 0.0067 | 0.219 |
 | noise, estimate from .noise plus kT/C (uV) | < 150 | 124.6 | 104.8 | 143.9 |
 | phase margin cold / mid / hot (deg) | > 55 | 79.4 / 72.9 / 72.1 | 74.0 / 71.9 / 72.9 | 75.9 / 68.7 / 68.7 |
 | sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
 | zone_edges, worst of six cases (mV) | < 0.25 | 0.0287 | 0.0286 | 0.1139 |
-| zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0055 / no figure | 0.0067 / no figure | 0.0039 / no figure |
+| zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0059 / 0.0238 | 0.0061 / 0.0156 | 0.0009 / 0.0215 |
 
 The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) are met on the
-schematic at all five corners, low / high: typical 3.88 / 2.12 C, slow 2.62 / 4.86 C,
-fast 6.63 / 2.58 C, skew_sf 4.12 / 3.12 C and skew_fs 4.37 / 2.85 C. Of the 100
-mismatch samples, 96 give figures; every high error is under 8 C, and three low errors
-are over it (8.11 C at fast, 9.25 and 8.12 C at skew_fs), so the mismatch rows stay
+schematic at all five corners in the CI run, low / high: typical 3.88 / 2.12 C, slow
+2.62 / 4.38 C, fast 6.63 / 2.54 C, skew_sf 4.12 / 3.12 C and skew_fs 4.37 / 2.85 C. Of
+the 100 mismatch samples, 96 give figures in the CI run as in the `signoff sim` runs of
+the same day on the build with the boost, where every high error is under 8 C and three
+low errors are over it (8.11 C at fast, 9.25 and 8.12 C at skew_fs), so the mismatch rows stay
 open. Of the four samples without figures, one found its high flip only at the warmest
 trim code and three stopped where ngspice's transient fallback failed. The schematic's
 npn13G2 instances carry one area error for all their emitters, which overstates the
