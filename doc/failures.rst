@@ -711,3 +711,14 @@ CI over its CPU budget
    macro's wake row held to the three main corners. A larger maximum step (50 ns) in the
    power testbench was tried and stopped at 31 us with "timestep too small" in the CTAT
    npn, so it keeps 20 ns.
+
+CI over its CPU budget again (open)
+   The clean-clone CI run of 2026-12-23 at 65f90fc took 360 CPU minutes (user time) and
+   63 minutes on eight cores, against 180 CPU minutes and 143 in the run of 2026-12-22,
+   and failed on the macro rows at typical and fast, which did not finish inside their
+   10 minutes. The criteria testbench is the largest part: its 105 runs now hold the
+   23-unit low inverter and 52-segment high chain, itl2 at 500, and at skew_fs search
+   operating points that go through the transient fallback (two to four times the run
+   time of typical, see the criteria entries above); the power testbench took about 30
+   minutes a corner. The next steps are the search by one dc sweep of the code position
+   and fewer device evaluations in the blocks that are not drawn.
