@@ -716,9 +716,11 @@ CI over its CPU budget again (open)
    The clean-clone CI run of 2026-12-23 at 65f90fc took 360 CPU minutes (user time) and
    63 minutes on eight cores, against 180 CPU minutes and 143 in the run of 2026-12-22,
    and failed on the macro rows at typical and fast, which did not finish inside their
-   10 minutes. The criteria testbench is the largest part: its 105 runs now hold the
-   23-unit low inverter and 52-segment high chain, itl2 at 500, and at skew_fs search
-   operating points that go through the transient fallback (two to four times the run
-   time of typical, see the criteria entries above); the power testbench took about 30
-   minutes a corner. The next steps are the search by one dc sweep of the code position
-   and fewer device evaluations in the blocks that are not drawn.
+   10 minutes. The CPU time of each bench was not taken in that run. From the signoff
+   sim runs of the same day, with other simulations beside them, the criteria testbench
+   is the largest part: its 105 runs hold the 23-unit low inverter and 52-segment high
+   chain and itl2 at 500, and the skew_fs mismatch runs alone took 77 CPU minutes, their
+   search operating points going through the transient fallback (see the criteria
+   entries above); the power testbench took 30 to 34 minutes a corner there. The next
+   steps are the search by one dc sweep of the code position and fewer device
+   evaluations in the blocks that are not drawn.
