@@ -65,11 +65,16 @@ test: $(CONTROLLER)
 	$(PYTHON) -m pytest -q tests
 
 # Whole check as CI runs it: unit tests, then every sign-off configuration.
+# At most four simulations run at once. The macro testbenches have a 10-minute time-out each:
+# with eight at once on eight cores (CI of 2026-12-23) the macro at typical and fast ran past it,
+# while alone beside four other simulations it took 7.7 minutes at typical (signoff sim).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 check: test layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; signoff run "$$config" || status=$$?; \
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) "$$config" || status=$$?; \
 	done; exit $$status
 
 # Off-corner crossings, once and outside CI; writes doc/crossings.rst.

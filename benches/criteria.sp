@@ -104,95 +104,151 @@ end
 * can settle 30 to 50 mV away from a fresh operating point at the same temperature and supply.
 
 * SEARCHES
-* Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). The searches bisect the
-* code positions, since the output is monotonic in the code, and keep the first position that drops
-* the output, as the stepwise search on the chip finds it. An end position is simulated only when
-* the bisection stops next to it.
+* Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). A search keeps the first
+* code position that drops the output at 27 C, as the stepwise search on the chip finds it, and ends
+* when it holds two neighbouring positions, the upper one low and the lower one high. A position is
+* tried with a dc sweep of temperature in 1 C steps that starts at 67 C, above the trips it looks for,
+* and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
+* transient fallback at skew_fs, and sweeps in 2 or 4 C steps stopped at a flip or landed on false
+* states of the npn diodes, with VCTAT 2 mV off and the output no longer monotonic in the code
+* (doc/failures.rst). The middle position is tried first and swept on to 7 C; its trip predicts
+* the flip position from the trip's move a position in the search modes at tt, 1.3 C in TEST_LO and
+* 0.6 C in TEST_HI (three CTAT units, a steeper VCTAT). From there the search walks by one position,
+* doubling the walk while the output stays on the same side, and bisects once the flip is bracketed.
+* The prediction only orders the sweeps; the result is the bracketed flip.
 set pos1 = 15
 set pos2 = 15
 set vtest1 = 0
 set vtest2 = 0
 foreach crit 1 2
-  set low = 0
-  set high = 30
-  repeat 5
-    let w = $high - $low
-    if w > 1
-      let w = floor(($low + $high)/2)
-      set middle = "$&w"
-      reset
-      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-      if $crit = 1
-        alter etl gain = 1
-        alter vclo dc = $middle
-      else
-        alter eth gain = 1
-        alter vchi dc = $middle
-      end
-      op
-      if $crit = 1
-        let d = v(warm) - v(half)
-      else
-        let d = v(hot) - v(half)
-      end
-      if d < 0
-        set high = $middle
-        let w = v(xzone.vctat)
-        set vtest$crit = "$&w"
-      else
-        set low = $middle
-      end
-    end
+  set lo = -1
+  set hi = 31
+  set p = 15
+  set phase = 0
+  set jump = 1
+  set side = 0
+  set tries = 0
+  set slope = 1.3
+  if $crit = 2
+    set slope = 0.6
   end
-  set pos$crit = $high
-  foreach edge 0 30
-    set check = 0
-    if $edge = 0
-      if $low = 0
-        set check = 1
-      end
+  repeat 12
+    let w = $tries + 1
+    set tries = "$&w"
+    reset
+    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
+    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+    if $crit = 1
+      alter etl gain = 1
+      alter vclo dc = $p
     else
-      if $high = 30
-        set check = 1
+      alter eth gain = 1
+      alter vchi dc = $p
+    end
+    if $phase = 0
+      dc temp 67 7 -1
+      set at27 = 40
+      set points = 61
+    else
+      dc temp 67 27 -1
+      set at27 = 40
+      set points = 41
+    end
+    if $crit = 1
+      let d = v(warm) - v(half)
+    else
+      let d = v(hot) - v(half)
+    end
+    let vc = v(xzone.vctat)
+    let n = length(d)
+    if n < $points
+      echo "criterion $crit search: the sweep at position $p stopped early"
+      set ok = 0
+      break
+    end
+    if d[$at27] < 0
+      set hi = $p
+      let w = vc[$at27]
+      set vtest$crit = "$&w"
+      set now = -1
+    else
+      set lo = $p
+      set now = 1
+    end
+    let w = $hi - $lo
+    if w < 1.5
+      break
+    end
+
+* Next position, kept strictly inside the bracket.
+    if $phase = 0
+      let k = 5
+      let x = -1
+      while k < n
+        if d[k] < 0
+          if d[k-1] >= 0
+            let x = k - 1 + d[k-1]/(d[k-1] - d[k])
+            break
+          end
+        end
+        let k = k + 1
+      end
+      if x >= 0
+        let q = floor($p + (27 - (67 - x))/$slope) + 1
+        set phase = 1
+      else
+        let q = floor(($lo + $hi)/2)
+        set phase = 2
+      end
+      set now = 0
+    else
+      if $phase = 1
+        let w = $side*$now
+        if w > 0
+          let w = 2*$jump
+          set jump = "$&w"
+        end
+        if w < 0
+          set phase = 2
+        end
+      end
+      if $phase = 1
+        let q = $p + $now*$jump
+      else
+        let q = floor(($lo + $hi)/2)
       end
     end
-    if $check = 1
-      reset
-      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
-      if $crit = 1
-        alter etl gain = 1
-        alter vclo dc = $edge
-      else
-        alter eth gain = 1
-        alter vchi dc = $edge
-      end
-      op
-      if $crit = 1
-        let d = v(warm) - v(half)
-      else
-        let d = v(hot) - v(half)
-      end
-      if $edge = 0
-        if d < 0
-          echo "criterion $crit search: no flip, cold at the first code"
-          set ok = 0
-        end
-      else
-        if d > 0
-          echo "criterion $crit search: no flip, trim range exhausted"
-        else
-          echo "criterion $crit search: flip at the end code"
-          let w = v(xzone.vctat)
-          set vtest$crit = "$&w"
-        end
-        set ok = 0
-      end
+    set side = $now
+    if q < $lo + 1
+      let q = $lo + 1
     end
+    if q > $hi - 1
+      let q = $hi - 1
+    end
+    set p = "$&q"
   end
+  let w = $hi - $lo
+  if w > 1.5
+    echo "criterion $crit search: no neighbouring positions after $tries sweeps"
+    set ok = 0
+  end
+  if $hi = 0
+    echo "criterion $crit search: no flip, cold at the first code"
+    set ok = 0
+  end
+  if $hi = 30
+    echo "criterion $crit search: flip at the end code"
+    set ok = 0
+  end
+  if $hi = 31
+    echo "criterion $crit search: no flip, trim range exhausted"
+    set hi = 30
+    set ok = 0
+  end
+  set pos$crit = $hi
+  echo "criterion $crit search: position $hi after $tries sweeps"
 end
-let vnom = v(vdd)
+let vnom = v(vdd)[$at27]
 set vnom = "$&vnom"
 
 * TRIP POINTS
@@ -202,7 +258,8 @@ set vnom = "$&vnom"
 * output first falls through half the supply, linearly between the two points around it. Each sweep
 * starts four steps early and those points are not read, because at slow the points just after the
 * first operating point can settle on a false state of the output stage (HOT low for one or two
-* points, then high again). The error rows rest on sweep 2 in 0.25 C steps, the supply sweeps on
+* points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps from 65 C
+* for a mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
 * 0.5 C steps. The untrimmed and end-code sweeps take 4 C steps, and the step figures are the mean
 * code step between the end codes. A branches value of 3 keeps the warm branch alone, 4 skips the sweep.
 foreach run 1 2 3 4 7 8
@@ -248,6 +305,9 @@ foreach run 1 2 3 4 7 8
   if $sample = 1
     if $run <> 2
       set branches = 4
+    else
+      set start = 65
+      set step = 0.5
     end
   end
   foreach branch 1 2
@@ -324,24 +384,26 @@ foreach run 1 2 3 4 7 8
         set vtrip$out$run$branch = "$&w"
       end
 
-* Rail, CTAT and core current on the warm branch
+* Rail, CTAT and core current on the warm branch, at the nominal point alone
       if $run = 2
         if $branch = 2
-          let vd = v(xzone.xdet.vdet)
-          let vc = v(xzone.vctat)
-          let is = -i(vsup)*1e6
-          let vd10 = vd[4 + (75 - 10)/0.25]
-          let vd55 = vd[4 + (75 - 55)/0.25]
-          let ctslo = (vc[4 + (75 - 15)/0.25] - vc[4 + (75 - 5)/0.25])/10
-          let ctshi = (vc[4 + (75 - 60)/0.25] - vc[4 + (75 - 50)/0.25])/10
-          let vcl = vc[4 + (75 - 10)/0.25]
-          let icore = is[4 + (75 - 27)/0.25]
-          set vd10 = "$&vd10"
-          set vd55 = "$&vd55"
-          set ctslo = "$&ctslo"
-          set ctshi = "$&ctshi"
-          set vcl = "$&vcl"
-          set icore = "$&icore"
+          if $sample = 0
+            let vd = v(xzone.xdet.vdet)
+            let vc = v(xzone.vctat)
+            let is = -i(vsup)*1e6
+            let vd10 = vd[4 + (75 - 10)/0.25]
+            let vd55 = vd[4 + (75 - 55)/0.25]
+            let ctslo = (vc[4 + (75 - 15)/0.25] - vc[4 + (75 - 5)/0.25])/10
+            let ctshi = (vc[4 + (75 - 60)/0.25] - vc[4 + (75 - 50)/0.25])/10
+            let vcl = vc[4 + (75 - 10)/0.25]
+            let icore = is[4 + (75 - 27)/0.25]
+            set vd10 = "$&vd10"
+            set vd55 = "$&vd55"
+            set ctslo = "$&ctslo"
+            set ctshi = "$&ctshi"
+            set vcl = "$&vcl"
+            set icore = "$&icore"
+          end
         end
       end
       if $run = 3

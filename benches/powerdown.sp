@@ -34,24 +34,14 @@ CREADY READY 0 5f
 
 .control
 save vdd#branch vddd#branch
-tran 10n 25u 0 20n
+tran 10n 15u 0 20n
 
-* running clocks, averaged over two SAMPLE periods
-meas tran analog_a avg i(vdd) from=5u to=25u
-meas tran digital_a avg i(vddd) from=5u to=25u
+* running clocks, averaged over one SAMPLE period of ten CLK periods after 5 us
+meas tran analog_a avg i(vdd) from=5u to=15u
+meas tran digital_a avg i(vddd) from=5u to=15u
 let supply_ua = -(analog_a + digital_a) * 1e6
 let analog_ua = -analog_a * 1e6
 let controller_ua = -digital_a * 1e6
 print supply_ua analog_ua controller_ua
-
-* clocks stopped, for comparison
-alter VCLK dc=0
-alter @VCLK[pulse] = [ 0 0 0.137u 5n 5n 0.495u 1u ]
-alter @VSAMPLE[pulse] = [ 0 0 2.5u 5n 5n 2.495u 10u ]
-tran 10n 25u 0 20n
-meas tran analog_b avg i(vdd) from=5u to=25u
-meas tran digital_b avg i(vddd) from=5u to=25u
-let stopped_supply_ua = -(analog_b + digital_b) * 1e6
-print stopped_supply_ua
 .endc
 .end
