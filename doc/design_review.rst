@@ -48,10 +48,10 @@ design does about it and the test or run that covers it. A covering test marked
        0.5 uA at fast/1.32 V/85 C.
      - blocking
      - CLK is gated by PD in the first cell at the controller input (an OR that holds
-       the clock high). The clock's share is now small, but the cells' own leakage
-       (0.77 uA at ff/85 C) still breaks the row; see ``doc/failures.rst``.
-     - ``powerdown`` with CLK and SAMPLE running at 85 C on every corner, and the same
-       with both stopped, printed as ``stopped_supply_ua`` (exists; row open).
+       the clock high). The clock's share is now small; the cells' own leakage (0.77 uA
+       at ff/85 C) went with the header of finding 15 (``doc/failures.rst``).
+     - ``powerdown`` with CLK and SAMPLE running at 85 C on every corner (exists; met at
+       typical, slow and fast, see 15).
    * - 5
      - Switching a leg's gate onto the shared bias line dips it by 0.1 to 0.2 V and can
        land in the hold.

@@ -479,8 +479,45 @@ Criteria sweeps without the transient fallback (tried, not kept)
    output sits on the inverter's steep transition at 27 C. The same deck converged by
    gmin stepping alone at codes seven or more steps away. 18 of the 20 skew_fs samples
    use the fallback, and a skew_fs run took two to four times as long as one at
-   typical. A search by one dc sweep of the code position, which continues from point to
-   point as the trip sweeps do, is the next step; it was not tried.
+   typical. The searches no longer take operating points at 27 C (next entry).
+
+Search operating points through the transient fallback at skew_fs (fixed)
+   In sample 1 of skew_fs the search operating points that went through the fallback
+   gave codes -9 and 0 (low and high) in 3.5 minutes, against 0.9 minutes for a sample
+   without it (signoff sim, 2026-12-23, schematic). Three other searches were tried on
+   the same samples (signoff sim with 2 to 4 samples at typical, slow and skew_fs, and
+   single decks run alone):
+
+   1. One dc sweep of the code position from the coldest code, each point starting from
+      the one before. A step of the code switches segments in or out at once, so every
+      point went through gmin stepping (about 0.85 s a point), and a typical sample took
+      101 s against 40 s. It also kept the code after the flip in one typical sample,
+      where WARM sat at 0.58 V, above half the supply, on its steep edge.
+   2. The operating points without a reset between them, each starting from the last
+      solution: 55 s against 40 s at typical, and at skew_fs the codes moved to -11 and
+      +15, the npn states of the entry above.
+   3. Each code position as a dc sweep of temperature from 67 C, above the trips the
+      search looks for, read at 27 C. With 4 C steps and bisection it gave the codes of
+      the operating points at typical and slow without the fallback, but in skew_fs
+      sample 1 the low output was no longer monotonic in the code: positions 6 to 10 read
+      high, low, low, low, high, with VCTAT between 0.5726 and 0.5770 V. The same
+      positions swept in 1 C steps read high, high, high, low, low with VCTAT within
+      0.02 mV of 0.5752 V, so the 4 C steps had landed on false npn states. With 2 C
+      steps the sweep of another position in that sample stopped at its flip, 29 C,
+      where gmin, source stepping and the fallback all failed ("trouble with" the CTAT
+      npn13G2).
+
+   Fix: each position is a sweep in 1 C steps from 67 C, read at 27 C. The middle
+   position is swept on to 7 C, and its trip predicts the flip position (1.3 C a position
+   in TEST_LO and 0.6 C in TEST_HI at tt); the search walks from there and bisects once
+   the flip is bracketed, two to seven sweeps a search (three in most runs). A typical
+   mismatch sample took 39 s alone on the machine, as with the operating points (40 to
+   43 s). The nominal codes and errors at typical, slow, fast and skew_sf are those of the
+   CI run at 65f90fc. At skew_fs the nominal codes moved from -3 and -1 to -4 and -2
+   (errors 4.37 and 2.85 C to 3.16 and 1.63 C): next to the flip the reading follows the
+   solver's tolerance, VCTAT differing by 0.2 mV (about 0.1 C) between sweep paths while
+   the output sits on its edge. The mismatch samples read their trips
+   on 0.5 C steps from 65 C, which halves their sweeps; a trip is then read to 0.25 C.
 
 False output state just after a sweep's first point
    At slow the warm-branch sweep read the high criterion at 74.9 C: HOT was high at the
@@ -724,3 +761,32 @@ CI over its CPU budget again (open)
    entries above); the power testbench took 30 to 34 minutes a corner there. The next
    steps are the search by one dc sweep of the code position and fewer device
    evaluations in the blocks that are not drawn.
+
+Testbench time, second pass (2026-12-23)
+   Each figure below is user time of one ngspice run alone or beside up to seven other
+   simulations on the eight-core machine (signoff sim or the same deck run by itself,
+   schematic).
+
+   * Macro testbench: 462 s at typical with a 20 ns maximum step, 451 s with 50 ns and
+     460 s with 100 ns (26,869 and 22,396 output points at 20 and 100 ns). A 45 us
+     profile spent 92 % of its time loading devices: 40,129 iterations over 12,540
+     timepoints, 416 MOS devices of which the detector holds 251. The step stays at
+     20 ns. ``make check`` now runs at most four simulations at once, since with eight
+     at once the macro at typical and fast ran past its 10 minutes in the CI run above.
+   * Power testbench: with the charge tolerance at 1e-14 (with and without the node
+     shunt), 1e-15, 5e-16 and 3e-16 instead of 1e-16 the run stopped with "timestep too
+     small" in the CTAT npn13G2, at 2.14 us (first clock edge after PD falls), 3.14 us
+     and 18.1 us. With one sampling period instead of two the run took 1342 s against
+     1441 s, because the cost is spread over the wake-up (200 s for the first 4 us), and
+     gave 4.83 uW against 5.39 uW, the second period's 0.1 to 0.5 V step drawing more.
+     It keeps two periods and 1e-16.
+   * Power-down testbench: 688 s for the three corners. Without the comparison run with
+     the clocks stopped it took 666 s, and averaged over one SAMPLE period (ten CLK
+     periods, 5 to 15 us) instead of two it took 385 s, with the same figures to four
+     digits (0.2188 uA at fast, 0.00666 uA at slow).
+   * Criteria testbench: every ``reset`` re-expands the netlist, about 1 s (ten resets
+     took 11.4 s against 1.2 s for none), and a search operating point takes about 2 s
+     (1,118 iterations of gmin stepping). The searches are now sweeps (entry above).
+   * The zone_edges testbench took 447 s for its three corners and the zone_live
+     testbench about 5 minutes a run, six runs.
+
