@@ -258,9 +258,10 @@ set vnom = "$&vnom"
 * output first falls through half the supply, linearly between the two points around it. Each sweep
 * starts four steps early and those points are not read, because at slow the points just after the
 * first operating point can settle on a false state of the output stage (HOT low for one or two
-* points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps from 65 C
-* for a mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
-* 0.5 C steps. The untrimmed and end-code sweeps take 4 C steps, and the step figures are the mean
+* points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps for a
+* mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
+* 0.5 C steps. A mismatch sample starts at 75 C as well: its high rising trip can lie above 65 C
+* (68.25 C in one skew_sf sample). The untrimmed and end-code sweeps take 4 C steps, and the step figures are the mean
 * code step between the end codes. A branches value of 3 keeps the warm branch alone, 4 skips the sweep.
 foreach run 1 2 3 4 7 8
   set start = 75
@@ -306,7 +307,6 @@ foreach run 1 2 3 4 7 8
     if $run <> 2
       set branches = 4
     else
-      set start = 65
       set step = 0.5
     end
   end
