@@ -147,12 +147,12 @@ design does about it and the test or run that covers it. A covering test marked
      - The whole macro gave no figure at the slow corner: its operating point with PD high failed, and a run past it took over 100 minutes.
      - blocking
      - The controller's synchronous core runs through d_cosim as a Verilator model, with every kit cell that drives an analog net kept as transistors. The singular operating point came from nodes between two off devices, whose leakage lies below the solver's resolution; a 1 TOhm shunt on every node fixes it (doc/failures.rst).
-     - ``macro`` at typical, slow and fast (exists): held_error 0.0141 / 0.0159 / 0.0574 mV at typical / slow / fast, 9.4 / 8.7 / 9.8 minutes a corner on one core with the machine's other seven cores busy (schematic, signoff sim of 2026-12-23).
+     - ``macro`` at typical, slow and fast (exists): held_error 0.0143 / 0.0156 / 0.0567 mV at typical / slow / fast, 9.4 / 8.9 / 9.7 minutes a corner on one core with four simulations at once on eight cores (schematic, CI run at 6a5d85e, 2026-12-23).
    * - 14
      - The macro bench took 35 to 60 minutes a corner.
      - major
      - As 13. Active power comes from a separate bench with the whole controller as transistor cells.
-     - ``power`` at typical and fast (exists; about 20 minutes of one core at typical over two sampling periods). CI wall time is given in the closing record of each landing.
+     - ``power`` at typical and fast (exists; 27 minutes at typical and 20 at fast over the wake-up and two sampling periods, CI run at 6a5d85e). That CI run took 74 minutes on eight cores and 278 CPU minutes, over the budget of 180 (doc/failures.rst).
    * - 15
      - Power-down current failed at fast: 0.92 uA, 0.77 uA of it the controller's cells.
      - blocking
@@ -162,12 +162,12 @@ design does about it and the test or run that covers it. A covering test marked
      - The criteria left the trim range at sf and fs (untrimmed 11.7 to 24.2 C).
      - blocking
      - Second detector: the rail is derived from the crossing, a PMOS diode of the inverters' own unit over a divided VBE, so the PMOS threshold cancels.
-     - ``criteria`` at the five corners (exists). The nominal rows are met at all five; in the mismatch runs of 2026-12-23 (signoff sim, schematic) 96 of 100 samples give figures, every high error is under 8 C and three low errors are over it (8.11 C at fast, 9.25 and 8.12 C at skew_fs), so the mismatch rows stay in signoff/pending (doc/failures.rst).
+     - ``criteria`` at the five corners (exists). The nominal rows are met at all five; in the mismatch runs of the CI run at 6a5d85e (schematic) 93 of 100 samples give figures, with one low error over 8 C (8.20 C at fast) and one high error (13.25 C at skew_sf), so the mismatch rows stay in signoff/pending (doc/failures.rst).
    * - 17
      - The detector trips on its output stage, on the slow tail of the inverter's low level.
      - major
      - Output stage from VDD through a starved IZONE copy, with a diode that lifts its threshold to mid-rail of VDET.
-     - ``make output-stage``, results in ``doc/output_stage.rst``: a 2x change moves trips by up to 7.3 C, not the 0.5 C planned (signoff/pending, doc/failures.rst). The criteria operating points converge without the transient fallback in every nominal run except one point at skew_fs; of the 100 mismatch samples of 2026-12-23, 30 went through it at least once (18 of them at skew_fs) and three stopped where it failed (doc/failures.rst).
+     - ``make output-stage``, results in ``doc/output_stage.rst``: a 2x change moves trips by up to 7.3 C, not the 0.5 C planned (signoff/pending, doc/failures.rst). In the CI run at 6a5d85e the nominal criteria runs used the transient fallback at slow and fast (one point each) and skew_fs (three), and 24 of the 100 mismatch samples used it at least once (15 of them at skew_fs); six samples stopped where it failed (doc/failures.rst).
    * - 18
      - The held value depended on the acquisition length (0.295 mV off the line at fast after the 30 us wake acquisition).
      - major

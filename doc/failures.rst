@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 Each entry is a failure met in simulation, with its cause and the fix. Figures are
 from the schematic unless an entry says otherwise.
 
@@ -790,3 +790,81 @@ Testbench time, second pass (2026-12-23)
    * The zone_edges testbench took 447 s for its three corners and the zone_live
      testbench about 5 minutes a run, six runs.
 
+
+CI of 2026-12-23 at 0d24f52: 272 CPU minutes (open)
+   The clean-clone run with four simulations at once passed (exit 0) in 73 minutes on
+   eight cores and took 16,341 s of user time, 272 CPU minutes against the budget of
+   180. Time of each testbench, summed over its runs from the start of each deck to the
+   end of its log (four at once, so close to CPU time): criteria 142 minutes for 105 runs
+   (typical 21, slow 19, fast 23, skew_sf 17, skew_fs 61), power 47 (typical 1570 s,
+   fast 1269 s), zone_live 36 (six runs of 317 to 394 s), macro 28 (562, 525 and 562 s
+   at typical, slow and fast, under the 10 minutes of each run but with little room),
+   zone_edges 7, power-down 5, sampler, noise and stability 1.4 together. A criteria run
+   took 33 to 137 s at the four corners other than skew_fs and 36 to 481 s at skew_fs,
+   where 16 of the 21 runs went through the transient fallback one to eleven times.
+   Seven mismatch samples gave no figure: five at skew_fs whose low search sweep stopped
+   at a flip after the fallback, one at slow whose high search flipped at the end code,
+   and one at skew_sf (next entry). Entries below record what was tried on the criteria
+   testbench's cost; none brings the run under the budget, so the budget stays open.
+
+   The next clean-clone run, at 6a5d85e (the fix of the next entry), passed as well (exit
+   0) in 74 minutes and took 16,670 s of user time, 278 CPU minutes. Summed run times:
+   criteria 149 minutes (typical 21, slow 20, fast 25, skew_sf 19, skew_fs 63; 27 of the
+   105 runs used the transient fallback), power 47 (1629 s and 1209 s), zone_live 35
+   (323 to 369 s a run), macro 28 (566, 531 and 583 s), power-down 6, zone_edges 6.
+   Under the budget of 180 minutes the criteria testbench would need to fall to about 50
+   minutes, a third of a minute a run, with the other testbenches as they are.
+
+Mismatch trip sweeps from 65 C hid a high rising trip (fixed)
+   To halve their cost the mismatch samples swept their trimmed trips from 65 C instead
+   of 75 C. In skew_sf sample 12 of the run above the high rising trip lies at 68.25 C,
+   so HOT was already low at the first point read and the run printed no high error. From
+   75 C the same deck gives a high error of 13.25 C (high code +8, falling trip 63.75 C;
+   the deck run alone, schematic), a miss of the mismatch row that the shorter sweep had
+   hidden. The mismatch samples start at 75 C again, still in 0.5 C steps. In the CI run
+   at 6a5d85e that sample prints 13.25 C, and slow sample 8, which had given figures from
+   65 C, now stops in its warm-branch sweep at 8 C, where the transient fallback failed at
+   the low flip ("trouble with" the CTAT npn13G2): which sample meets such a point moves
+   with the sweep's path.
+
+Criteria sweeps in 0.1 C steps (tried, not kept)
+   The sweep of skew_fs sample 4 that stopped (low search, TEST_LO, code position 12)
+   failed Newton next to its flip at 1, 0.5 and 0.25 C steps alike: three transient
+   fallbacks, 78,000 to 80,000 iterations and about 130 s before it stopped at 29 C. In
+   0.1 C steps it took 1,550 iterations and 6.7 s, with no fallback, and the whole
+   sample then gave figures (4.57 and 2.96 C). Every sweep of the testbench in 0.1 C
+   steps, with the later search sweeps started at 47 C, gave the codes of the CI run at
+   typical in four samples, but a typical sample took 61.5 s against 36.8 s (the two
+   decks run side by side), and at skew_fs the high codes moved (nominal -2 to +1,
+   sample 1 -4 to 0, sample 2 +7 to +9 with a high error of 8.05 C). Those moves come from
+   the next entry. Search sweeps in 0.5 C steps with the later ones from 47 C took 51.5 s
+   against 49.3 s for the committed deck (four decks at once), and the trimmed sweeps in
+   0.25 C instead of 0.5 C steps made no measurable difference (51.0 s), so the cost sits
+   in the operating points and resets, not in the sweep points. The testbench keeps
+   1 C search steps from 67 C.
+
+Second state of the CTAT diode in TEST_HI at skew_fs (open)
+   In the nominal skew_fs deck at code 0 in TEST_HI, a sweep from 67 C in 0.1 C steps
+   reaches the HOT flip at 28.9 C, where the point fails Newton, gmin and source stepping
+   and goes through the transient fallback. The fallback lands on a state with VCTAT at
+   0.277 V instead of 0.488 V and HOT high, and the following points keep it by Newton
+   from point to point down to 27 C (0.286 V), so it is a solution of the netlist, not a
+   solver stop. Code positions 13, 14 and 16 swept the same way flip at 27.55, 27.35 and
+   29.3 C without it. It makes the skew_fs high search depend on the path of its sweeps.
+   Where the CTAT current goes in that state was not traced; the wake aid of the zone
+   core has not been run against it.
+
+Operating-point cost of the criteria testbench (tried, not kept)
+   A criteria sample is about ten analyses, each a reset (about 1 s) and a fresh
+   operating point of the zone core by gmin stepping: 670 to 1,700 Newton iterations at
+   any temperature from 0 to 100 C (typical sample 1, decks run alone). A point next to a
+   trip that fails Newton within itl2 (500) goes on to dynamic gmin stepping with 500
+   iterations allowed a step, about 1,700 iterations. Tried on the same decks: a gmin
+   stepping factor of 3 and 30 (659 and 1,151 iterations against 671), ngspice's fixed
+   gmin stepping in 10 or 20 steps (4,245), source stepping alone (10,928, and a false
+   state of VCTAT), a nodeset of all 214 nodes from a solution at the same temperature
+   (no change: Newton still failed and gmin stepping ran), gmin at 1e-11 S (the operating
+   point went through the transient fallback) and 1e-10 S, and a node shunt of 1e-10 S and
+   1e-11 S (1,924 and 1,945 iterations against 3,637 for a whole trimmed sweep, but the
+   shunt moved the trips by 1 to 2 C and 0.25 C, and VCTAT by 1.2 and 0.12 mV). None is
+   kept. The cost is in the model evaluations of the 316-device core at every iteration.

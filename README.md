@@ -20,26 +20,22 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 at commit 65f90fc
-(`.ci/run`, `signoff run` on both configurations), except the macro's figures at
-typical and fast: in that run the macro testbench did not finish inside its 10 minutes
-at those two corners, so CI failed there, and their figures come from `signoff sim`
-runs of the same day on the build just before, which still held an output-stage boost
-in the detector that was removed afterwards (`doc/failures.rst`). Every row of
-signoff/kayak_hold.toml simulates the schematic, with the controller's synchronous core
-through its Verilator model in the macro and zone_live benches and as transistor-level
-kit cells in the power and power-down benches. The zone core is drawn
-(signoff/kh_zone.toml: DRC clean, LVS match, capacitance extracted), but the macro still
-simulates its schematic.
+The figures below come from the clean-clone CI run of 2026-12-23 at commit 6a5d85e
+(`.ci/run`, `signoff run` on both configurations; it passed, with the rows listed in
+`signoff/pending` open). Every row of signoff/kayak_hold.toml simulates the schematic,
+with the controller's synchronous core through its Verilator model in the macro and
+zone_live benches and as transistor-level kit cells in the power and power-down benches.
+The zone core is drawn (signoff/kh_zone.toml: DRC clean, LVS match, capacitance
+extracted), but the macro still simulates its schematic.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0144 (boost build) | 0.0156 | 0.0560 (boost build) |
-| wake, READY after PD falls (us) | < 20 | 18.14 (boost build) | 18.14 | 18.14 (boost build) |
-| ready_unsettled_us | 0 | 0 (boost build) | 0 | 0 (boost build) |
-| zone at READY (0 cold, 2 hot) | | 2 (boost build) | 0 | 2 (boost build) |
+| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0143 | 0.0156 | 0.0567 |
+| wake, READY after PD falls (us) | < 20 | 18.14 | 18.14 | 18.14 |
+| ready_unsettled_us | 0 | 0 | 0 | 0 |
+| zone at READY (0 cold, 2 hot) | | 2 | 0 | 2 |
 | power, two sampling periods after the wake-up (uW) | < 10 at typical | 5.39 | not run | 13.08 (stretch < 15) |
-| powerdown_current at 85 C (uA) | < 0.5 | 0.040 | 0.0067 | 0.219 |
+| powerdown_current at 85 C (uA) | < 0.5 | 0.039 | 0.0067 | 0.219 |
 | noise, estimate from .noise plus kT/C (uV) | < 150 | 124.6 | 104.8 | 143.9 |
 | phase margin cold / mid / hot (deg) | > 55 | 79.4 / 72.9 / 72.1 | 74.0 / 71.9 / 72.9 | 75.9 / 68.7 / 68.7 |
 | sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
@@ -47,13 +43,13 @@ simulates its schematic.
 | zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0059 / 0.0238 | 0.0061 / 0.0156 | 0.0009 / 0.0215 |
 
 The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) are met on the
-schematic at all five corners in the CI run, low / high: typical 3.88 / 2.12 C, slow
-2.62 / 4.38 C, fast 6.63 / 2.54 C, skew_sf 4.12 / 3.12 C and skew_fs 4.37 / 2.85 C. Of
-the 100 mismatch samples, 96 give figures in the CI run as in the `signoff sim` runs of
-the same day on the build with the boost, where every high error is under 8 C and three
-low errors are over it (8.11 C at fast, 9.25 and 8.12 C at skew_fs), so the mismatch rows stay
-open. Of the four samples without figures, one found its high flip only at the warmest
-trim code and three stopped where ngspice's transient fallback failed. The schematic's
+schematic at all five corners in that run, low / high: typical 3.88 / 2.12 C, slow
+2.62 / 4.38 C, fast 6.63 / 2.54 C, skew_sf 4.12 / 3.12 C and skew_fs 3.16 / 1.63 C. Of
+the 100 mismatch samples, 93 give figures; the low error reaches 8.20 C at fast and the
+high error 13.25 C at skew_sf, one sample each, so the mismatch rows stay open. Of the
+seven samples without figures, one found its high flip only at the warmest trim code,
+and six stopped at a flip that ngspice's transient fallback could not pass (five at
+skew_fs, one at slow). The schematic's
 npn13G2 instances carry one area error for all their emitters, which overstates the
 mismatch (`doc/failures.rst`). The extracted core's criteria rows stay open, because its
 devices carry other names than the schematic's and its npn13G2 lose `selft=0`. The
@@ -90,9 +86,10 @@ IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the su
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
 controller's gate netlist stops with "timestep too small" at CLK edges without them
 (`doc/failures.rst`). The macro testbench runs the controller's synchronous core as
-its Verilator model and takes 8.8 to 9.6 minutes a corner on one core with the machine's
-other cores busy (signoff sim, 2026-12-23); the power testbench, with every controller
-cell as transistors, 30 to 34 minutes under the same load.
+its Verilator model and took 8.9 to 9.7 minutes a corner in the CI run at 6a5d85e, with
+four simulations at once on eight cores; the power testbench, with every controller
+cell as transistors, 27 minutes at typical and 20 at fast. That CI run took 278 CPU
+minutes, over the budget of 180 (`doc/failures.rst`).
 The power-down and zone_live testbenches add `noopiter`, without which their operating
 points fail at ss, and the criteria testbench resets the netlist before every analysis
 and runs every temperature sweep from the hot end. The kit computes junction areas and perimeters
