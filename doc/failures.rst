@@ -800,7 +800,7 @@ CI of 2026-12-23 at 0d24f52: 272 CPU minutes (open)
    fast 1269 s), zone_live 36 (six runs of 317 to 394 s), macro 28 (562, 525 and 562 s
    at typical, slow and fast, under the 10 minutes of each run but with little room),
    zone_edges 7, power-down 5, sampler, noise and stability 1.4 together. A criteria run
-   took 33 to 137 s at the four corners other than skew_fs and 36 to 481 s at skew_fs,
+   took 29 to 137 s at the four corners other than skew_fs and 36 to 481 s at skew_fs,
    where 16 of the 21 runs went through the transient fallback one to eleven times.
    Seven mismatch samples gave no figure: five at skew_fs whose low search sweep stopped
    at a flip after the fallback, one at slow whose high search flipped at the end code,
@@ -829,9 +829,10 @@ Mismatch trip sweeps from 65 C hid a high rising trip (fixed)
 
 Criteria sweeps in 0.1 C steps (tried, not kept)
    The sweep of skew_fs sample 4 that stopped (low search, TEST_LO, code position 12)
-   failed Newton next to its flip at 1, 0.5 and 0.25 C steps alike: three transient
-   fallbacks, 78,000 to 80,000 iterations and about 130 s before it stopped at 29 C. In
-   0.1 C steps it took 1,550 iterations and 6.7 s, with no fallback, and the whole
+   failed Newton next to its flip at 1, 0.5 and 0.25 C steps alike, with three transient
+   fallbacks each: in 1 and 0.5 C steps it stopped at 29 and 30 C after 78,000 and 80,000
+   iterations (about 130 s), and in 0.25 C steps it reached 27 C after 47,000 iterations
+   (94 s). In 0.1 C steps it took 1,550 iterations and 6.7 s, with no fallback, and the whole
    sample then gave figures (4.57 and 2.96 C). Every sweep of the testbench in 0.1 C
    steps, with the later search sweeps started at 47 C, gave the codes of the CI run at
    typical in four samples, but a typical sample took 61.5 s against 36.8 s (the two
@@ -850,21 +851,25 @@ Second state of the CTAT diode in TEST_HI at skew_fs (open)
    0.277 V instead of 0.488 V and HOT high, and the following points keep it by Newton
    from point to point down to 27 C (0.286 V), so it is a solution of the netlist, not a
    solver stop. Code positions 13, 14 and 16 swept the same way flip at 27.55, 27.35 and
-   29.3 C without it. It makes the skew_fs high search depend on the path of its sweeps.
+   29.3 C and stay in the usual state; position 14 also went through the fallback once. It makes the skew_fs high search depend on the path of its sweeps.
    Where the CTAT current goes in that state was not traced; the wake aid of the zone
    core has not been run against it.
 
 Operating-point cost of the criteria testbench (tried, not kept)
    A criteria sample is about ten analyses, each a reset (about 1 s) and a fresh
-   operating point of the zone core by gmin stepping: 670 to 1,700 Newton iterations at
-   any temperature from 0 to 100 C (typical sample 1, decks run alone). A point next to a
-   trip that fails Newton within itl2 (500) goes on to dynamic gmin stepping with 500
-   iterations allowed a step, about 1,700 iterations. Tried on the same decks: a gmin
+   operating point of the zone core by gmin stepping: 670 to 2,700 Newton iterations at
+   temperatures from 0 to 100 C (typical sample 1, decks run alone; 2,700 at 0 C). A point
+   next to a trip that fails Newton within itl2 (500) goes on to dynamic gmin stepping,
+   about 1,700 iterations in all; with itl2 at 100 the same sweep took 2,000 iterations
+   fewer, so the limit also bounds each gmin step (itl2 stays at 500, entry on the sweeps
+   without the fallback). Tried on the same decks: a gmin
    stepping factor of 3 and 30 (659 and 1,151 iterations against 671), ngspice's fixed
    gmin stepping in 10 or 20 steps (4,245), source stepping alone (10,928, and a false
    state of VCTAT), a nodeset of all 214 nodes from a solution at the same temperature
    (no change: Newton still failed and gmin stepping ran), gmin at 1e-11 S (the operating
-   point went through the transient fallback) and 1e-10 S, and a node shunt of 1e-10 S and
+   point went through the transient fallback) and 1e-10 S (the sweep of skew_fs sample 4
+   still went through it three times), and a node shunt of 1e-10 S and
    1e-11 S (1,924 and 1,945 iterations against 3,637 for a whole trimmed sweep, but the
-   shunt moved the trips by 1 to 2 C and 0.25 C, and VCTAT by 1.2 and 0.12 mV). None is
-   kept. The cost is in the model evaluations of the 316-device core at every iteration.
+   shunt moved the trips by 1.0 to 2.25 C and 0.25 C, and VCTAT by 1.2 and 0.12 mV). None is
+   kept. The cost follows the iteration count: an earlier profile of the testbench spent
+   93 % of its time loading the devices of the 316-device core.

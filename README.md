@@ -49,9 +49,8 @@ the 100 mismatch samples, 93 give figures; the low error reaches 8.20 C at fast 
 high error 13.25 C at skew_sf, one sample each, so the mismatch rows stay open. Of the
 seven samples without figures, one found its high flip only at the warmest trim code,
 and six stopped at a flip that ngspice's transient fallback could not pass (five at
-skew_fs, one at slow). The schematic's
-npn13G2 instances carry one area error for all their emitters, which overstates the
-mismatch (`doc/failures.rst`). The extracted core's criteria rows stay open, because its
+skew_fs, one at slow). The schematic's npn13G2 instances carry one area error for all
+their emitters, which overstates the mismatch (`doc/failures.rst`). The extracted core's criteria rows stay open, because its
 devices carry other names than the schematic's and its npn13G2 lose `selft=0`. The
 off-corner crossings (`make crossings`, `doc/crossings.rst`) met every row and a 2x
 change of the detector's output stage moved the trips by up to 7.3 C
