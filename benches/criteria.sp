@@ -262,7 +262,8 @@ set vnom = "$&vnom"
 * mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
 * 0.5 C steps. A mismatch sample starts at 75 C as well: its high rising trip can lie above 65 C
 * (68.25 C in one skew_sf sample). The untrimmed and end-code sweeps take 4 C steps, and the step
-* figures are the mean code step between the end codes. A branches value of 3 keeps the warm branch alone, 4 skips the sweep.
+* figures are the mean code step between the end codes. A branches value of 3 keeps the warm
+* branch alone, 4 skips the sweep.
 foreach run 1 2 3 4 7 8
   set start = 75
   set stop = -10
