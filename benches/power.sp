@@ -13,19 +13,19 @@ VDDD VDDD 0 {vdd}
 BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
 * CONTROLS
-* PD is released at 2 us with SAMPLE high and VIN at 0.3 V; the wake window ends at the
-* SAMPLE fall at 22 us, and two sampling periods at 100 kS/s follow.
+* PD is released at 2 us with SAMPLE high and VIN at 0.1 V; the wake window ends at the
+* SAMPLE fall at 22 us, and one sampling period at 100 kS/s follows, the 0.5 V level stepped
+* in 0.5 us into its hold so the buffer charges the DAC by the whole range.
 VPD PD 0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
 VCLK CLK 0 PULSE(0 {vdd} 0.137u 5n 5n 0.495u 1u)
 VSAMPLE SAMPLE 0 PWL(
 + 0u 0 1.5u 0 1.505u {vdd} 22u {vdd} 22.005u 0 29.5u 0 29.505u {vdd} 32u {vdd}
-+ 32.005u 0 39.5u 0 39.505u {vdd} 42u {vdd} 42.005u 0 )
++ 32.005u 0 )
 VTRIM TRIM 0 0
 VTEST TEST 0 0
 
 * INPUT
-* Levels 0.1 and 0.5 V, each stepped in 0.5 us into the hold before it.
-VSRC VSRC 0 PWL(0u 0.3 22.5u 0.3 22.505u 0.1 32.5u 0.1 32.505u 0.5)
+VSRC VSRC 0 PWL(0u 0.1 22.5u 0.1 22.505u 0.5)
 RSRC VSRC VIN 10k
 
 * MACRO, ONE SUPPLY A BLOCK
@@ -50,9 +50,9 @@ CZONE1 ZONE1 0 5f
 CZONE0 ZONE0 0 5f
 
 .control
-save vout ready zone1 zone0 vddd xctrl.vddc xctrl.reset_n vsampler#branch vota#branch vbias#branch
-+ vzone#branch vddd#branch
-tran 10n 42.2u 0 20n
+save vout ready zone1 zone0 b_on c_on vddd xctrl.vddc xctrl.reset_n vsampler#branch vota#branch
++ vbias#branch vzone#branch vddd#branch
+tran 10n 32.2u 0 20n
 
 * wake-up through the switched rail
 meas tran supply_v find v(vddd) at=1u
@@ -69,12 +69,18 @@ let ready_us = (ready_at - 2.0025e-6) * 1e6
 let zone_at_ready = 2 * (zone1_v gt half_level) + (zone0_v gt half_level)
 print rail_90_us reset_release_us ready_us zone_at_ready
 
-* two sampling periods
-meas tran sampler_a avg i(vsampler) from=22u to=42u
-meas tran ota_a avg i(vota) from=22u to=42u
-meas tran bias_a avg i(vbias) from=22u to=42u
-meas tran zone_a avg i(vzone) from=22u to=42u
-meas tran controller_a avg i(vddd) from=22u to=42u
+* legs over the window: 0 cold (B and C on), 1 mid (B on), 2 hot
+let legs_zone = 2 - (v(b_on) gt half_level) - (v(c_on) gt half_level)
+meas tran legs_zone_min min legs_zone from=22u to=32u
+meas tran legs_zone_max max legs_zone from=22u to=32u
+print legs_zone_min legs_zone_max
+
+* one sampling period
+meas tran sampler_a avg i(vsampler) from=22u to=32u
+meas tran ota_a avg i(vota) from=22u to=32u
+meas tran bias_a avg i(vbias) from=22u to=32u
+meas tran zone_a avg i(vzone) from=22u to=32u
+meas tran controller_a avg i(vddd) from=22u to=32u
 let sampler_ua = -sampler_a * 1e6
 let ota_ua = -ota_a * 1e6
 let bias_ua = -bias_a * 1e6
