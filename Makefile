@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all layout layout-png test check clean crossings output-stage
+.PHONY: all layout layout-png antenna test check clean crossings output-stage
 
 CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
 
@@ -44,7 +44,12 @@ build/kayak_ctrl_core_cosim.so: build/kayak_ctrl_core_cosim.v rtl/kayak_ctrl_cor
 # ZONE CORE LAYOUT
 ZONE_SCHEMATIC := circuits/kh_zone.spice circuits/kh_ctat.spice circuits/kh_detector.spice
 
+# Budgets of the wiring in fF: VCTAT carries the wake-up, VDET the rail (design review, finding 26).
+WIRING_NETS := --net vctat=150 --net xdet_vdet=50 --net IBIAS --net xdet_rx --net xdet_loout --net xdet_looutb
+
 layout: build/layout/kh_zone.gds
+	signoff extract signoff/kh_zone.toml
+	$(PYTHON) layout/kh_zone_wiring.py build/extracted/kh_zone.spice $(WIRING_NETS) --total 1000
 
 build/kh_zone_table.tcl: $(ZONE_SCHEMATIC) layout/kh_zone_table.py
 	mkdir -p build
@@ -52,6 +57,7 @@ build/kh_zone_table.tcl: $(ZONE_SCHEMATIC) layout/kh_zone_table.py
 
 # Magic carries on after a script error, so the GDS is checked for instead of the exit code.
 build/layout/kh_zone.gds: build/kh_zone_table.tcl layout/kh_zone.tcl
+	rm -f $@
 	KH_TABLE=$(abspath build/kh_zone_table.tcl) KH_OUT=$(abspath build/layout) \
 	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/kh_zone.tcl < /dev/null > build/kh_zone.magic.log 2>&1
@@ -60,6 +66,16 @@ build/layout/kh_zone.gds: build/kh_zone_table.tcl layout/kh_zone.tcl
 # Committed picture of the layout; needs KLayout's Python module.
 layout-png: build/layout/kh_zone.gds layout/kh_zone_png.py
 	$(KLAYOUT_PYTHON) layout/kh_zone_png.py $< doc/kh_zone_layout.png
+
+# The kit's antenna deck, which signoff does not run; one thread.
+ANTENNA_RUN := build/antenna
+
+antenna: build/layout/kh_zone.gds layout/antenna_report.py
+	rm -rf $(ANTENNA_RUN)
+	mkdir -p $(ANTENNA_RUN)
+	python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$< --topcell=kh_zone \
+	  --antenna_only --run_dir=$(ANTENNA_RUN) > $(ANTENNA_RUN)/run.log 2>&1; \
+	  $(PYTHON) layout/antenna_report.py $(ANTENNA_RUN) --status $$?
 
 test: $(CONTROLLER)
 	$(PYTHON) -m pytest -q tests
@@ -70,7 +86,7 @@ test: $(CONTROLLER)
 # while alone beside four other simulations it took 7.7 minutes at typical (signoff sim).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-check: test layout
+check: test layout antenna
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
@@ -91,4 +107,4 @@ output-stage:
 	$(PYTHON) scripts/output_stage.py --jobs 2 --folder $(OUTPUT_STAGE_RUNS)
 
 clean:
-	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout
+	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout build/antenna
