@@ -11,7 +11,7 @@ set gap 0.3            ;# diffusion break
 set ring_clear 1.0     ;# ring centre line to the devices
 set segment_gap 2.6    ;# ring centre lines of two segments in a row
 set channel_clear 0.7  ;# ring centre line to the first track
-set pitch 0.6          ;# Metal3 tracks and Metal4 trunks
+set pitch 0.75         ;# Metal3 tracks, apart for less coupling
 set trunk_pitch 0.7
 set npn_pitch_x 6.7
 set npn_pitch_y 7.11
@@ -41,8 +41,7 @@ proc stack {x y} {
 
 # STRIPE
 # One run of diffusion from x0 with its active bottom at y0. Contacted nodes get a
-# pin going up (its Via1 left to the caller), each run of gates on one net a poly
-# bus with a pin going down.
+# pin going up (its Via1 left to the caller), every gate a pin going down.
 # Returns {width pins contacts}: pins as {side net x y}, contacts as {net x type}.
 proc stripe {kind x0 y0 w seq} {
     global end_node node bare bare_pads gap
@@ -131,42 +130,31 @@ proc stripe {kind x0 y0 w seq} {
     }
     rect $diff $start $y0 [lindex $places end 1] [expr {$y0 + $w}]
 
-    # gate runs
-    set run {}
-    for {set i 0} {$i <= $count} {incr i} {
+    # gate contacts
+    for {set i 0} {$i < $count} {incr i} {
         set token [lindex $seq $i]
-        set type [lindex $token 0]
-        if {$type eq "g"} {
-            if {[llength $run]} {
-                lappend pins {*}[gate_run $run $y0 $dog]
-                set run {}
-            }
+        if {[lindex $token 0] eq "g"} {
             lassign [lindex $places $i] xa xb
-            lappend run [list $xa $xb [lindex $token 2] [lindex $token 3]]
-        } elseif {$type eq "x" || $i == $count} {
-            if {[llength $run]} { lappend pins {*}[gate_run $run $y0 $dog] }
-            set run {}
+            lappend pins [gate_pin $xa $xb [lindex $token 3] $y0 $dog]
         }
     }
     return [list $width $pins $contacts]
 }
 
-# A dogbone's contact pad reaches down, so its gate contacts sit lower.
-proc gate_run {run y0 dog} {
-    lassign [lindex $run 0] xa xb l net
-    if {$dog} { set y0 [expr {$y0 - 0.1}] }
-    set xc [expr {($xa + $xb) / 2.0}]
-    set last [lindex $run end 1]
-    set by1 [expr {$y0 - 0.48}]
-    set by2 [expr {$y0 - 0.18}]
-    rect poly [expr {min($xa, $xc - 0.15)}] $by1 [expr {max($last, $xc + 0.15)}] $by2
+# Each gate is contacted below the stripe on a pad no wider than the contact
+# needs, to keep poly off the field. A dogbone's contact pad reaches down, so
+# its gate contacts sit lower.
+proc gate_pin {xa xb net y0 dog} {
     if {$dog} {
-        foreach gate $run { rect poly [lindex $gate 0] $by2 [lindex $gate 1] [expr {$by2 + 0.1}] }
+        set y0 [expr {$y0 - 0.1}]
+        rect poly $xa [expr {$y0 - 0.18}] $xb [expr {$y0 - 0.08}]
     }
+    set xc [expr {($xa + $xb) / 2.0}]
+    rect poly [expr {$xc - 0.15}] [expr {$y0 - 0.48}] [expr {$xc + 0.15}] [expr {$y0 - 0.18}]
     rect pc [expr {$xc - 0.08}] [expr {$y0 - 0.41}] [expr {$xc + 0.08}] [expr {$y0 - 0.25}]
     rect metal1 [expr {$xc - 0.13}] [expr {$y0 - 0.56}] [expr {$xc + 0.13}] [expr {$y0 - 0.2}]
     via via1 $xc [expr {$y0 - 0.40}]
-    return [list [list down $net $xc [expr {$y0 - 0.40}]]]
+    return [list down $net $xc [expr {$y0 - 0.40}]]
 }
 
 proc stripe_width {kind w seq} {
@@ -552,7 +540,8 @@ proc segment {item body x y} {
 # logic with every gate's PMOS over its NMOS. VCTAT and VDET run up the middle.
 proc one {name index kind} { return [list stripe $kind [lindex [dict get $::stripes $name] $index]] }
 
-# mirror stripes come widest first: the DL units, the input diode with the rail copies, the other units
+# The mirror stripes come widest first: the DL units, the input diode with the
+# rail copies, then the other units in two stripes.
 proc seg {name index kind} { return [list [one $name $index $kind] [dict get $::bodies $name.$kind]] }
 proc chain {name} { return [list [list chain nmos [dict get $::stripes $name]] [dict get $::bodies $name.nmos]] }
 set floorplan {}
@@ -560,14 +549,17 @@ foreach row $npn { lappend floorplan [list [list [list npn npn $row] VSS]] }
 set band [list [seg legs 0 pmos]]
 foreach cap $caps { lappend band [list [list cap cap $cap] VSS] }
 lappend floorplan [list {*}$band [seg mirror 1 pmos]]
-lappend floorplan [list [seg lo_switch 0 nmos] [chain lo_chain] [chain hi_chain] [seg hi_switch 0 nmos]]
-lappend floorplan [list [seg legs 1 pmos] [seg mirror 0 pmos]]
-lappend floorplan [list [seg mirror 2 pmos]]
+lappend floorplan [list [chain lo_chain] [chain hi_chain]]
+lappend floorplan [list [seg legs 1 pmos] [seg mirror 2 pmos]]
+set band {}
+for {set i 3} {$i < [llength [dict get $stripes mirror]]} {incr i} { lappend band [seg mirror $i pmos] }
+lappend floorplan [list [seg mirror 0 pmos] {*}$band]
 foreach kind {nmos pmos} {
     set band {}
     foreach name {lo_logic core_logic hi_logic} {
         lappend band [list [list logic $kind [dict get $columns $name]] [dict get $bodies $name.$kind]]
     }
+    if {$kind eq "nmos"} { set band [list [seg lo_switch 0 nmos] {*}$band [seg hi_switch 0 nmos]] }
     lappend floorplan $band
 }
 
@@ -617,8 +609,10 @@ proc row_pins {row y} {
 }
 
 # TRUNKS
-# A net seen in more than one channel, or a port, gets a Metal4 trunk near the
-# middle of its pins; trunks that would overlap move aside.
+# A net seen in more than one channel, or a port, gets a Metal4 trunk. Of the x
+# of its pins, the trunk takes the one that adds least wire plus 20 um for each
+# track it would add to a channel, so nets crowd no channel for a short cut.
+# Trunks that would overlap move aside.
 set netpins [dict create]
 set taken {}
 set r 0
@@ -631,18 +625,90 @@ foreach row $rows {
     }
     incr r
 }
-set trunks [dict create]
-foreach net [lsort [dict keys $netpins]] {
-    set chans {}
-    set xs {}
+
+proc pin_spans {net} {
+    global netpins
+    set spans [dict create]
     foreach cp [dict get $netpins $net] {
-        lappend chans [lindex $cp 0]
-        lappend xs [lindex $cp 1]
+        lassign $cp ch px
+        if {[dict exists $spans $ch]} {
+            lassign [dict get $spans $ch] a b
+            dict set spans $ch [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
+        } else {
+            dict set spans $ch [list $px $px]
+        }
     }
-    set chans [lsort -integer -unique $chans]
-    if {[llength $chans] < 2 && $net ni $ports} { continue }
-    set xs [lsort -real $xs]
-    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    return $spans
+}
+
+# spans already placed in a channel, widened by half the gap between tracks
+set load [dict create]
+set crowded [dict create]
+proc crowd {ch a b} {
+    global load
+    if {![dict exists $load $ch]} { return 1 }
+    set a [expr {$a - 0.45}]
+    set b [expr {$b + 0.45}]
+    set points [list $a]
+    foreach span [dict get $load $ch] {
+        lassign $span p q
+        if {$p >= $a && $p <= $b} { lappend points $p }
+    }
+    set worst 0
+    foreach x $points {
+        set n 0
+        foreach span [dict get $load $ch] {
+            lassign $span p q
+            if {$p <= $x && $q >= $x} { incr n }
+        }
+        set worst [expr {max($worst, $n)}]
+    }
+    return [expr {$worst + 1}]
+}
+proc place {ch a b} {
+    global load crowded
+    set n [crowd $ch $a $b]
+    dict lappend load $ch [list [expr {$a - 0.45}] [expr {$b + 0.45}]]
+    if {![dict exists $crowded $ch] || [dict get $crowded $ch] < $n} { dict set crowded $ch $n }
+}
+proc cost {spans x} {
+    global crowded
+    set total 0.0
+    dict for {ch span} $spans {
+        lassign $span a b
+        set a [expr {min($a, $x)}]
+        set b [expr {max($b, $x)}]
+        set have [expr {[dict exists $crowded $ch] ? [dict get $crowded $ch] : 0}]
+        set total [expr {$total + $b - $a + 20.0 * max(0, [crowd $ch $a $b] - $have)}]
+    }
+    return $total
+}
+
+set spans [dict create]
+set trunked {}
+dict for {net cps} $netpins {
+    set ps [pin_spans $net]
+    if {[dict size $ps] < 2 && $net ni $ports} {
+        if {[llength $cps] < 2} { error "$net has one pin and no trunk" }
+        dict for {ch span} $ps { place $ch {*}$span; dict set spans [list $ch $net] $span }
+        continue
+    }
+    set reach 0.0
+    dict for {ch span} $ps { set reach [expr {$reach + [lindex $span 1] - [lindex $span 0]}] }
+    lappend trunked [list $net $reach]
+}
+set trunks [dict create]
+foreach entry [lsort -real -decreasing -index 1 $trunked] {
+    set net [lindex $entry 0]
+    set ps [pin_spans $net]
+    set best ""
+    foreach cp [dict get $netpins $net] {
+        set x [lindex $cp 1]
+        set c [cost $ps $x]
+        if {$best eq "" || $c < [lindex $best 1] - 1e-6} { set best [list $x $c] }
+    }
+    set want [lindex $best 0]
+    set chans [lsort -integer [dict keys $ps]]
     set lo [lindex $chans 0]
     set hi [lindex $chans end]
     for {set k 0} {1} {incr k} {
@@ -656,35 +722,18 @@ foreach net [lsort [dict keys $netpins]] {
     }
     lappend taken [list $tx $lo $hi]
     dict set trunks $net [list $tx $lo $hi]
+    dict for {ch span} $ps {
+        lassign $span a b
+        set span [list [expr {min($a, $tx)}] [expr {max($b, $tx)}]]
+        place $ch {*}$span
+        dict set spans [list $ch $net] $span
+    }
 }
 
 # TRACKS
 # Each net's span in a channel, packed left edge first.
-set spans [dict create]
-dict for {net cps} $netpins {
-    foreach cp $cps {
-        lassign $cp ch px
-        set key [list $ch $net]
-        if {[dict exists $spans $key]} {
-            lassign [dict get $spans $key] a b
-            dict set spans $key [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
-        } else {
-            dict set spans $key [list $px $px]
-        }
-    }
-}
 set tracks [dict create]
 set depth [dict create]
-foreach key [dict keys $spans] {
-    lassign $key ch net
-    lassign [dict get $spans $key] a b
-    if {[dict exists $trunks $net]} {
-        set tx [lindex [dict get $trunks $net] 0]
-        dict set spans $key [list [expr {min($a, $tx)}] [expr {max($b, $tx)}]]
-    } elseif {[llength [dict get $netpins $net]] < 2} {
-        error "$net has one pin and no trunk"
-    }
-}
 set order [lsort -real -index 1 [lmap key [dict keys $spans] {list $key [lindex [dict get $spans $key] 0]}]]
 foreach entry $order {
     set key [lindex $entry 0]
@@ -722,6 +771,8 @@ foreach row $rows {
     set y [expr {$y + [lindex $row 1] + $channel_clear + $pitch * [tracks_in [expr {2 * $r + 1}]]}]
     incr r
 }
+
+puts "tracks in each channel: [lmap ch [lsort -integer [dict keys $depth]] {list $ch [tracks_in $ch]}]"
 
 # PASS 2: DRAWING
 file delete -force $out

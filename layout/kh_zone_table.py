@@ -10,6 +10,7 @@ from itertools import permutations, product
 TOP = "kh_zone"
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 CHAIN_STRIPE_UM = 46.0    # longest chain stripe before it folds
+MIRROR_STRIPE_UM = 60.0   # mirror stripes are split near this length
 NODE_UM = 0.42            # contacted diffusion between two gates
 
 # BLOCKS
@@ -210,9 +211,7 @@ def chain_stripes(devices, use, ports):
         nodes.append(device["pins"]["S"])
     if len({d["w"] for d in members}) != 1:
         raise ValueError(f"{members[0]['name']}: chain segments differ in width")
-    length = sum(d["l"] + NODE_UM for d in members)
-    count = max(1, math.ceil(length / CHAIN_STRIPE_UM))
-    size = math.ceil(len(members) / count)
+    size = max(1, int(CHAIN_STRIPE_UM // (members[0]["l"] + NODE_UM)))
     stripes = []
     for index, start in enumerate(range(0, len(members), size)):
         part = members[start:start + size]
@@ -328,8 +327,10 @@ def build(devices, ports):
     by_width = OrderedDict()
     for device in sorted(mirror, key=lambda d: (-d["w"], natural(d["name"]))):
         by_width.setdefault((device["w"], device["l"]), []).append(device)
-    table["mirror"] = [paired_stripes(group, group[0]["pins"]["S"], f"mirror{k}")[0]
-                       for k, group in enumerate(by_width.values())]
+    table["mirror"] = []
+    for k, group in enumerate(by_width.values()):
+        count = max(1, math.ceil(len(group) * (group[0]["l"] + NODE_UM) / MIRROR_STRIPE_UM))
+        table["mirror"] += paired_stripes(group, group[0]["pins"]["S"], f"mirror{k}", count)
 
     legs = blocks.get("legs", [])
     if legs:
