@@ -118,12 +118,13 @@ swing where the inverter has gain. The trip move with the stage at half and doub
 strength is recorded in ``doc/output_stage.rst`` (``make output-stage``).
 
 A stage draws static current only while its inverter reads hot, and one CTAT unit keeps
-that current small. On the drawn core, though, the first stage's output and its supply
-node carry about 0.15 pF of wire, which one unit (0.8 nA at ss/-40 C) lifts to the NOR's
-threshold only 25 to 30 us after the wake aid, so the drawn detector still reads hot
-when READY rises at ss/1.08 V/-40 C (benches/zone_wake.sp at mid code on the extracted
-core, through a scratch configuration that points kayak_hold's kh_zone at the layout,
-runs of 2026-12-23). A boost of the stage supply after the wake aid mended that, but
-stopped the zone_live testbench at slow and was not kept (``doc/failures.rst``). The
-signed-off macro benches still simulate the schematic core (``signoff/pending``,
-kh_zone_layout).
+that current small. On the first drawn core the first stage's output and its supply node
+carried about 0.15 pF of wire, which one unit (0.8 nA at ss/-40 C) lifted to the NOR's
+threshold only 25 to 30 us after the wake aid, so the drawn detector still read hot when
+READY rises at ss/1.08 V/-40 C (benches/zone_wake.sp at mid code on the extracted core,
+through a scratch configuration that points kayak_hold's kh_zone at the layout, runs of
+2026-12-23). A boost of the stage supply after the wake aid mended that, but stopped the
+zone_live testbench at slow and was not kept (``doc/failures.rst``). On the redrawn core
+the same nodes carry 17 and 21 fF (LOS and LOOUTB, ``make layout``), and the wake run has
+not been repeated on it. The signed-off macro benches still simulate the schematic core
+(``signoff/pending``, kh_zone_layout).

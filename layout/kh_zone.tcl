@@ -14,7 +14,6 @@ set channel_clear 0.7  ;# ring centre line to the first track
 set pitch 0.75         ;# Metal3 tracks, apart for less coupling
 set trunk_pitch 0.7
 set npn_pitch_x 6.7
-set npn_pitch_y 7.11
 
 proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
 
