@@ -9,6 +9,14 @@ kayak_hold macro testbench
 * header, the switched rail and the reset-release cell stay transistors.
 .model kayak_ctrl_cosim d_cosim simulation="$ROOT/build/kayak_ctrl_core_cosim.so"
 
+* CONTROLLER CORE LOAD
+* The Verilator model draws nothing from the switched rail VDDC, so the rail carries the
+* transistor core's load instead: 0.9 pF, the charge it took from a 100 ns rail ramp, and
+* 1.5 MOhm for its mean current of 0.8 uA at 1 MHz (core of build/kayak_ctrl.spice alone at
+* typical). The rail then returns as it does under the real core.
+CCORE XDUT.XCTRL.VDDC 0 0.9p
+RCORE XDUT.XCTRL.VDDC 0 1.5meg
+
 * SOLVER
 * The charge tolerance returns to ngspice's default here. With the controller's core as a
 * Verilator model the clock edges of its edge cells no longer stop the run, and 1e-16
@@ -59,13 +67,19 @@ XDAC VOUT 0 cap_cmim w=36.5u l=36.5u
 CZONE1 ZONE1 0 5f
 CZONE0 ZONE0 0 5f
 
+* PROBES
+* The zone core's nets are read through probes, because VDET has another name on the drawn core
+* (xzone.xdet_vdet) and only netlist lines follow it there.
+EVDET VDETP 0 XDUT.XZONE.XDET.VDET 0 1
+EVCTAT VCTATP 0 XDUT.XZONE.VCTAT 0 1
+
 .control
 save vout ready sample pd vsrc vdd#branch vddd#branch zone1 zone0 xdut.xctrl.vddc xdut.xctrl.reset_n
-+ xdut.xctrl.clock xdut.xzone.vctat xdut.xzone.xdet.vdet
++ xdut.xctrl.clock vctatp vdetp
 tran 10n 125.2u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata macro_waves.txt v(vout) v(ready) v(sample) v(pd) v(vsrc) i(vdd) i(vddd) v(zone1) v(zone0)
-+ v(xdut.xctrl.vddc) v(xdut.xctrl.reset_n) v(xdut.xctrl.clock) v(xdut.xzone.vctat) v(xdut.xzone.xdet.vdet)
++ v(xdut.xctrl.vddc) v(xdut.xctrl.reset_n) v(xdut.xctrl.clock) v(vctatp) v(vdetp)
 .endc
 .end

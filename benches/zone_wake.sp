@@ -1,4 +1,4 @@
-zone_wake: settling of VCTAT and VDET after PD falls, cold zone
+zone_wake: settling of VCTAT and VDET after PD falls, against a fresh operating point
 .include ../circuits/kh_bias.spice
 .include ../circuits/kh_zone.spice
 .include ../circuits/kh_ctat.spice
@@ -22,9 +22,9 @@ VIOTA IOTA 0 0.7
 XBIAS IREF IOTA IZONE ON LOW ON LOW PD VDDB 0 kh_bias
 
 * WAKE AID
-* The controller holds PRECHARGE high from the reset release to its third clock edge.
-.param aid=1
-VAID AIDS 0 PWL(0 0 5u 0 5.01u {aid*vdd} 7.14u {aid*vdd} 7.15u 0)
+* The controller holds PRECHARGE high from the reset release to its third clock edge and takes
+* the first detector reading at its eighth, 7.14 us after PD falls.
+VAID AIDS 0 PWL(0 0 5u 0 5.01u {vdd} 7.14u {vdd} 7.15u 0)
 RAID AIDS AID 10k
 
 * ZONE CORE AT MID CODE
@@ -34,34 +34,48 @@ XZONE IZONE MID LOW LOW LOW LOW MID LOW LOW LOW LOW LOW LOW AID WARM HOT PD VDD 
 CWARM WARM 0 3f
 CHOT HOT 0 3f
 
+* PROBES
+* The nets are read through probes, because VDET has another name on the drawn core
+* (xzone.xdet_vdet) and only netlist lines follow it there.
+EVDET VDETP 0 XZONE.XDET.VDET 0 1
+EVCTAT VCTATP 0 XZONE.VCTAT 0 1
+
 .control
 set num_threads=1
-save v(xzone.vctat) v(xzone.xdet.vdet) v(warm) v(hot)
-tran 20n 405u 0 50n
-let vctat = v(xzone.vctat)
-let vdet = v(xzone.xdet.vdet)
-meas tran vctat_final find vctat at=405u
-meas tran vdet_final find vdet at=405u
-let vctat_error = abs(vctat - vctat_final)
-let vdet_error = abs(vdet - vdet_final)
+save v(vdd) v(vctatp) v(vdetp) v(warm) v(hot)
+tran 20n 105u 0 50n
+meas tran supply find v(vdd) at=105u
+meas tran vctat_end find v(vctatp) at=105u
+meas tran vdet_end find v(vdetp) at=105u
+meas tran vctat_read find v(vctatp) at=12.14u
+meas tran vdet_read find v(vdetp) at=12.14u
+meas tran warm_read find v(warm) at=12.14u
+meas tran hot_read find v(hot) at=12.14u
+let warm_bit = warm_read gt supply/2
+let hot_bit = hot_read gt supply/2
+let zone_at_read = 2*hot_bit + warm_bit*(1 - hot_bit)
+print zone_at_read
+set supply = "$&supply"
+set vctat_end = "$&vctat_end"
+set vdet_end = "$&vdet_end"
+set vctat_read = "$&vctat_read"
+set vdet_read = "$&vdet_read"
 
-* last time each is 1 mV away
-meas tran vctat_last when vctat_error=1m cross=last
-meas tran vdet_last when vdet_error=1m cross=last
-let vctat_settle_us = (vctat_last - 5u)*1e6
-let vdet_settle_us = (vdet_last - 5u)*1e6
-
-* sign of the error 8 and 20 us after PD falls: VCTAT low or VDET high reads warm
-meas tran vctat_13u find vctat at=13u
-meas tran vdet_13u find vdet at=13u
-let vctat_8us_error_mv = (vctat_13u - vctat_final)*1000
-let vdet_8us_error_mv = (vdet_13u - vdet_final)*1000
-meas tran vctat_25u find vctat at=25u
-meas tran vdet_25u find vdet at=25u
-let vctat_20us_error_mv = (vctat_25u - vctat_final)*1000
-let vdet_20us_error_mv = (vdet_25u - vdet_final)*1000
-meas tran warm_max max v(warm) from=5u to=405u
-meas tran hot_max max v(hot) from=5u to=405u
-print vctat_final vdet_final vctat_settle_us vdet_settle_us vctat_8us_error_mv vdet_8us_error_mv vctat_20us_error_mv vdet_20us_error_mv warm_max hot_max
+* FRESH OPERATING POINT
+* Same supply, temperature and inputs as at the end of the transient, solved from scratch. A
+* transient can end in a false state of the npn13G2 (VCTAT at 0.620 or 0.652 V at tt/1.08 V/-40 C),
+* which this comparison catches.
+reset
+alter @vpd[pwl] = [ 0 0 1u 0 ]
+alter @von[pwl] = [ 0 $supply 1u $supply ]
+alter @vaid[pwl] = [ 0 0 1u 0 ]
+op
+let vctat_op = v(vctatp)
+let vdet_op = v(vdetp)
+let vctat_op_diff_mv = abs($vctat_end - vctat_op)*1000
+let vdet_op_diff_mv = abs($vdet_end - vdet_op)*1000
+let vctat_read_error_mv = ($vctat_read - vctat_op)*1000
+let vdet_read_error_mv = ($vdet_read - vdet_op)*1000
+print vctat_op vdet_op vctat_op_diff_mv vdet_op_diff_mv vctat_read_error_mv vdet_read_error_mv
 .endc
 .end

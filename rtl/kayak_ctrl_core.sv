@@ -30,6 +30,7 @@ module kayak_ctrl_core (
   logic warm_meta, warm_sync;
   logic hot_meta, hot_sync;
   logic sample_meta, sample_sync, sample_last;
+  logic search_meta, search;                  // search decode, synchronised
   logic zone_b_off, zone_c_on;                // mid after reset
   logic [4:0] count;
 
@@ -38,14 +39,14 @@ module kayak_ctrl_core (
 
   // READINGS
   // HOT without WARM is taken as hot, the safe side for the OTA's settling.
-  logic read_b_off, read_c_on, read_differs, read_side, sample_edge, search;
+  logic read_b_off, read_c_on, read_differs, read_side, sample_edge, search_pins;
 
   assign read_b_off   = hot_sync;
   assign read_c_on    = !hot_sync && !warm_sync;
   assign read_differs = read_b_off != zone_b_off || read_c_on != zone_c_on;
   assign read_side    = zone_b_off ? warm_sync : hot_sync;  // which of the two other zones
   assign sample_edge  = sample_sync != sample_last;
-  assign search       = trim_test == 2'b01 || trim_test == 2'b10;
+  assign search_pins  = trim_test == 2'b01 || trim_test == 2'b10;
 
   // NEXT STATE
   // In operation count[4] marks a debounced zone waiting to be applied. Until then
@@ -100,12 +101,14 @@ module kayak_ctrl_core (
     if (!reset_n) begin
       {warm_meta, warm_sync, hot_meta, hot_sync} <= '0;
       {sample_meta, sample_sync, sample_last}    <= '0;
+      {search_meta, search}                      <= '0;
       {zone_b_off, zone_c_on, ready}             <= '0;
       count <= '0;
     end else begin
       {warm_meta, warm_sync} <= {warm, warm_meta};
       {hot_meta, hot_sync}   <= {hot, hot_meta};
       {sample_meta, sample_sync, sample_last} <= {sample, sample_meta, sample_sync};
+      {search_meta, search}  <= {search_pins, search_meta};
       zone_b_off <= zone_b_off_next;
       zone_c_on  <= zone_c_on_next;
       ready      <= ready_next;

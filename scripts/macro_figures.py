@@ -11,7 +11,7 @@ SETTLE_BAND_MV = 0.25       # wake-up band around the value at the end of the wa
 READ_EDGE = 8              # counted CLK edge that takes the first detector reading
 REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(vdd)", "i(vddd)",
             "v(zone1)", "v(zone0)", "v(xdut.xctrl.vddc)", "v(xdut.xctrl.reset_n)", "v(xdut.xctrl.clock)",
-            "v(xdut.xzone.vctat)", "v(xdut.xzone.xdet.vdet)")
+            "v(vctatp)", "v(vdetp)")
 ZONES = {0: "cold", 1: "mid", 2: "hot"}
 
 # Input levels of the sampled sequence after the wake window; the endpoints are read
@@ -136,7 +136,7 @@ def controller_wake(table, vdd, release, ready_at, window_end):
         "read_edge_us": (read - release) * 1e6,
         "zone_at_ready": zone,
     }
-    for name, node in (("vdet", "v(xdut.xzone.xdet.vdet)"), ("vctat", "v(xdut.xzone.vctat)")):
+    for name, node in (("vdet", "v(vdetp)"), ("vctat", "v(vctatp)")):
         settled = value_at(time, table[node], window_end)
         result[f"{name}_settled_v"] = settled
         result[f"{name}_read_error_mv"] = (value_at(time, table[node], read) - settled) * 1e3

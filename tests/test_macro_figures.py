@@ -49,7 +49,7 @@ def synthetic(ready_us=18.0, settle_us=16.0, errors=None, droop_after_read=0.0, 
         "v(vsrc)": source, "i(vdd)": np.full_like(time, -5e-6), "i(vddd)": np.full_like(time, -0.5e-6),
         "v(zone1)": np.where(zone_high, VDD * zone[0], 0.0), "v(zone0)": np.where(zone_high, VDD * zone[1], 0.0),
         "v(xdut.xctrl.vddc)": rail, "v(xdut.xctrl.reset_n)": reset, "v(xdut.xctrl.clock)": clock,
-        "v(xdut.xzone.vctat)": vctat, "v(xdut.xzone.xdet.vdet)": vdet,
+        "v(vctatp)": vctat, "v(vdetp)": vdet,
     }
 
 
