@@ -68,9 +68,10 @@ CZONE1 ZONE1 0 5f
 CZONE0 ZONE0 0 5f
 
 * PROBES
-* The zone core's nets are read through probes, because VDET has another name on the drawn core
-* (xzone.xdet_vdet) and only netlist lines follow it there.
-EVDET VDETP 0 XDUT.XZONE.XDET.VDET 0 1
+* VDET has another name on the drawn core (xzone.xdet_vdet), and signoff follows neither name
+* below kayak_hold, so the probe adds both: the one that is absent is a node of the probe's input
+* alone, held at 0 V by the node shunt.
+EVDET VDETP 0 POLY(2) XDUT.XZONE.XDET.VDET 0 XDUT.XZONE.XDET_VDET 0 0 1 1
 EVCTAT VCTATP 0 XDUT.XZONE.VCTAT 0 1
 
 .control

@@ -127,3 +127,46 @@ runs of 2026-12-23). A boost of the stage supply after the wake aid mended that,
 stopped the zone_live testbench at slow and was not kept (``doc/failures.rst``). The
 signed-off macro benches still simulate the schematic core (``signoff/pending``,
 kh_zone_layout).
+
+Wake-up
+-------
+
+The controller takes its first detector reading 7.14 us after PD falls. By then VCTAT
+and VDET must be within 2 mV of their settled values, or the zone set at READY is wrong.
+VCTAT carries the gate of both NMOS chains (100 segments of 1/11 um, about 1,100 um2 and
+13 pF) and is fed by the CTAT units at about half of IZONE, 14.5 nA at ss/1.08 V/-40 C.
+Its time constant C x UT / I is then about 20 us at slow and 6 us at typical, against the
+5 us left between the end of the wake aid and the reading. The wake aid pulls VCTAT far
+above its final value, and the chains' gate charge and the coupling from VDET through the
+legs then pull it below, so it settles from below and the detector reads warm.
+
+The zone_wake testbench (signoff/kayak_hold.toml) wakes kh_bias and kh_zone with the
+controller's PRECHARGE timing, reads VCTAT and VDET at the first reading and at the end
+of a 100 us run, and compares the end with a fresh operating point at the same
+conditions. The zone core it simulates is circuits/kh_zone_wires.spice, which carries
+the wire loads expected of the compact drawing: 150 fF on VCTAT, 50 fF on VDET and 10 fF
+on each output stage's supply and output. Figures of the present core (schematic,
+``signoff sim signoff/kayak_hold.toml zone_wake --corner C``, 2026-12-23):
+
+====================================  ===========  ===========  ===========
+Figure                                typical      slow         fast
+====================================  ===========  ===========  ===========
+VCTAT at the first reading (mV)       -40.3        -79.5        -16.2
+VDET at the first reading (mV)        +20.6        -70.5        +18.3
+Zone read (0 cold, 2 hot)             2            0            2
+VCTAT, end against operating point    0.034 mV     19.1 mV      0.00003 mV
+VDET, end against operating point     0.004 mV     15.9 mV      0.0001 mV
+====================================  ===========  ===========  ===========
+
+At slow VCTAT is still 19 mV under its operating point 100 us after PD falls, which the
+project rows zone_wake_vctat and zone_wake_vdet (at most 1 mV) catch. The same testbench
+on the present drawn core (scratch configuration with kh_zone's layout key) gives -35.0
+and +20.7 mV at the first reading at typical. In the macro testbench the zone at READY is
+cold at slow and hot at typical (schematic), where typical should read mid.
+
+Cutting the chains' gate area at equal W/L keeps the crossing to first order and makes
+the wake-up fast: with 0.2/2.2 um segments every figure above stays under 0.5 mV and the
+zone read is cold, mid and hot at the three corners. It does not keep the criteria. The
+narrow segments' threshold moves twice as far between the process corners as a 1 um
+segment's (tt to ss +69 against +35 mV), and the high criterion follows it. The tries
+are recorded in the failure notes.

@@ -13,6 +13,7 @@ REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(v
             "v(zone1)", "v(zone0)", "v(xdut.xctrl.vddc)", "v(xdut.xctrl.reset_n)", "v(xdut.xctrl.clock)",
             "v(vctatp)", "v(vdetp)")
 ZONES = {0: "cold", 1: "mid", 2: "hot"}
+PROBE_LEAST_V = 0.2         # VCTAT and VDET lie well above this at every corner
 
 # Input levels of the sampled sequence after the wake window; the endpoints are read
 # only after repeated samples of the same level.
@@ -138,6 +139,8 @@ def controller_wake(table, vdd, release, ready_at, window_end):
     }
     for name, node in (("vdet", "v(vdetp)"), ("vctat", "v(vctatp)")):
         settled = value_at(time, table[node], window_end)
+        if settled < PROBE_LEAST_V:
+            raise FigureError(f"{node} reads {settled:.3f} V at the end of the wake window, so its probe found no net")
         result[f"{name}_settled_v"] = settled
         result[f"{name}_read_error_mv"] = (value_at(time, table[node], read) - settled) * 1e3
     return result

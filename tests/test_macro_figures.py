@@ -340,3 +340,10 @@ def test_live_round_trip_through_command_line(tmp_path, monkeypatch, capsys):
     mf.main(["macro_figures.py", "--live", str(path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["held_error_mv"]) == pytest.approx(0.2, abs=1e-4)
+
+
+def test_probe_without_a_net_fails():
+    table = synthetic()
+    table["v(vdetp)"] = np.zeros_like(table["time"])
+    with pytest.raises(mf.FigureError, match="probe found no net"):
+        mf.figures(table, VDD)
