@@ -11,8 +11,9 @@ SETTLE_BAND_MV = 0.25       # wake-up band around the value at the end of the wa
 READ_EDGE = 8              # counted CLK edge that takes the first detector reading
 REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(vsrc)", "i(vdd)", "i(vddd)",
             "v(zone1)", "v(zone0)", "v(xdut.xctrl.vddc)", "v(xdut.xctrl.reset_n)", "v(xdut.xctrl.clock)",
-            "v(xdut.xzone.vctat)", "v(xdut.xzone.xdet.vdet)")
+            "v(vctatp)", "v(vdetp)")
 ZONES = {0: "cold", 1: "mid", 2: "hot"}
+PROBE_LEAST_V = 0.2         # VCTAT and VDET lie well above this at every corner
 
 # Input levels of the sampled sequence after the wake window; the endpoints are read
 # only after repeated samples of the same level.
@@ -136,8 +137,10 @@ def controller_wake(table, vdd, release, ready_at, window_end):
         "read_edge_us": (read - release) * 1e6,
         "zone_at_ready": zone,
     }
-    for name, node in (("vdet", "v(xdut.xzone.xdet.vdet)"), ("vctat", "v(xdut.xzone.vctat)")):
+    for name, node in (("vdet", "v(vdetp)"), ("vctat", "v(vctatp)")):
         settled = value_at(time, table[node], window_end)
+        if settled < PROBE_LEAST_V:
+            raise FigureError(f"{node} reads {settled:.3f} V at the end of the wake window, so its probe found no net")
         result[f"{name}_settled_v"] = settled
         result[f"{name}_read_error_mv"] = (value_at(time, table[node], read) - settled) * 1e3
     return result

@@ -49,7 +49,7 @@ def synthetic(ready_us=18.0, settle_us=16.0, errors=None, droop_after_read=0.0, 
         "v(vsrc)": source, "i(vdd)": np.full_like(time, -5e-6), "i(vddd)": np.full_like(time, -0.5e-6),
         "v(zone1)": np.where(zone_high, VDD * zone[0], 0.0), "v(zone0)": np.where(zone_high, VDD * zone[1], 0.0),
         "v(xdut.xctrl.vddc)": rail, "v(xdut.xctrl.reset_n)": reset, "v(xdut.xctrl.clock)": clock,
-        "v(xdut.xzone.vctat)": vctat, "v(xdut.xzone.xdet.vdet)": vdet,
+        "v(vctatp)": vctat, "v(vdetp)": vdet,
     }
 
 
@@ -340,3 +340,10 @@ def test_live_round_trip_through_command_line(tmp_path, monkeypatch, capsys):
     mf.main(["macro_figures.py", "--live", str(path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["held_error_mv"]) == pytest.approx(0.2, abs=1e-4)
+
+
+def test_probe_without_a_net_fails():
+    table = synthetic()
+    table["v(vdetp)"] = np.zeros_like(table["time"])
+    with pytest.raises(mf.FigureError, match="probe found no net"):
+        mf.figures(table, VDD)
