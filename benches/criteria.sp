@@ -17,7 +17,7 @@ RCON CONS C_ON 10k
 VCDUMP CDUMPS 0 {vdd}
 RCDUMP CDUMPS C_DUMP 10k
 VIOTA IOTA 0 0.7
-XBIAS IREF IOTA IZONE B_ON B_DUMP B_ON C_ON C_DUMP C_ON PD VDDB 0 kh_bias
+XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDDB 0 kh_bias
 
 * TRIM CODES
 * VCLO and VCHI hold a code position, 0 to 30 for codes -15 to +15, in the order in which the criterion

@@ -15,7 +15,7 @@ VBON B_ON 0 {zone_b*vdd}
 VBDUMP B_DUMP 0 {(1-zone_b)*vdd}
 VCON C_ON 0 {zone_c*vdd}
 VCDUMP C_DUMP 0 {(1-zone_c)*vdd}
-XBIAS IREF IOTA IZONE B_ON B_DUMP B_ON C_ON C_DUMP C_ON PD VDD 0 kh_bias
+XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD 0 kh_bias
 VIZONE IZONE 0 0.7
 
 * HELD INPUT

@@ -29,12 +29,12 @@ VSRC VSRC 0 PWL(0u 0.1 22.5u 0.1 22.505u 0.5)
 RSRC VSRC VIN 10k
 
 * MACRO, ONE SUPPLY A BLOCK
-XCTRL CLK PD SAMPLE WARM HOT TEST TEST TRACK B_ON B_DUMP C_ON C_DUMP B_SRC C_SRC TEST_LO TEST_HI
+XCTRL CLK PD SAMPLE WARM HOT TEST TEST TRACK B_ON B_DUMP C_ON C_DUMP TEST_LO TEST_HI
 + PRECHARGE READY ZONE1 ZONE0 VDDD 0 kayak_ctrl
 XSAMPLER VIN VH TRACK PD VDD_SAMPLER 0 kh_sampler
 XOTA VH VOUT VOUT IOTA PD VDD_OTA 0 kh_ota
 CWFB VOUT 0 15f
-XBIAS IREF IOTA IZONE B_ON B_DUMP B_SRC C_ON C_DUMP C_SRC PD VDD_BIAS 0 kh_bias
+XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD_BIAS 0 kh_bias
 XZONE IZONE TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM
 + TEST_LO TEST_HI PRECHARGE WARM HOT PD VDD_ZONE 0 kh_zone
 CWIOTA IOTA 0 10f

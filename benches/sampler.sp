@@ -10,7 +10,7 @@ VBON B_ON 0 {vdd}
 VBDUMP B_DUMP 0 0
 VCON C_ON 0 0
 VCDUMP C_DUMP 0 {vdd}
-XBIAS IREF IOTA IZONE B_ON B_DUMP B_ON C_ON C_DUMP C_ON PD VDD 0 kh_bias
+XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD 0 kh_bias
 XMZ1 IZONE IZONE VDD VDD sg13_lv_pmos w=2.15u l=2u    ; zone core input unit as IZONE load
 
 * TRACK

@@ -9,30 +9,22 @@ BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
 * LEG SELECTS
 * zone is 0 (cold), 1 (mid) or 2 (hot). With step = 1 the part starts in mid and leg C is
-* switched on 3 us into the first hold, break before make, as the controller does it. An
-* idle leg's source is open; leg C's closes from the start with step = 1, since the
-* controller closes it during the debounce, eight or more cycles before the step.
+* switched on 3 us into the first hold, break before make, as the controller does it.
 .param bsel={zone < 1.5 ? 1 : 0} csel={zone < 0.5 ? 1 : 0}
 .param tstep={step > 0.5 ? 5.5u : 1}
 VBON BONS 0 {bsel*vdd}
 VBDUMP BDUMPS 0 {(1-bsel)*vdd}
 VCON CONS 0 PWL(0 {csel*vdd} {tstep+10n} {csel*vdd} {tstep+15n} {vdd})
 VCDUMP CDUMPS 0 PWL(0 {(1-csel)*vdd} {tstep} {(1-csel)*vdd} {tstep+5n} 0)
-VBSRC BSRCS 0 {bsel*vdd}
-VCSRC CSRCS 0 {(csel + step > 0.5 ? 1 : 0)*vdd}
 RBON BONS B_ON 1k
 RBDUMP BDUMPS B_DUMP 1k
 RCON CONS C_ON 1k
 RCDUMP CDUMPS C_DUMP 1k
-RBSRC BSRCS B_SRC 1k
-RCSRC CSRCS C_SRC 1k
 CBON B_ON 0 5f
 CBDUMP B_DUMP 0 5f
 CCON C_ON 0 5f
 CCDUMP C_DUMP 0 5f
-CBSRC B_SRC 0 5f
-CCSRC C_SRC 0 5f
-XBIAS IREF IOTA IZONE B_ON B_DUMP B_SRC C_ON C_DUMP C_SRC PD VDD 0 kh_bias
+XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD 0 kh_bias
 CWIOTA IOTA 0 10f                                 ; bias wire to the OTA, estimated
 
 * ZONE CORE LOAD ON IZONE

@@ -11,7 +11,7 @@ RPD PDS PD 10k
 VLOW LOWS 0 0
 RLOW LOWS LOW 10k
 VIOTA IOTA 0 0.7
-XBIAS IREF IOTA IZONE LOW LOW LOW LOW LOW LOW PD VDDB 0 kh_bias
+XBIAS IREF IOTA IZONE LOW LOW LOW LOW PD VDDB 0 kh_bias
 XZONE IZONE LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW WARM HOT PD VDD 0 kh_zone
 CWARM WARM 0 3f
 CHOT HOT 0 3f

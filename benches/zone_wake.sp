@@ -19,7 +19,7 @@ RON ONS ON 10k
 VLOW LOWS 0 0
 RLOW LOWS LOW 10k
 VIOTA IOTA 0 0.7
-XBIAS IREF IOTA IZONE ON LOW ON ON LOW ON PD VDDB 0 kh_bias
+XBIAS IREF IOTA IZONE ON LOW ON LOW PD VDDB 0 kh_bias
 
 * WAKE AID
 * The controller holds PRECHARGE high from the reset release to its third clock edge.

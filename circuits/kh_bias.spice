@@ -1,4 +1,4 @@
-.subckt kh_bias IREF IOTA IZONE B_ON B_DUMP B_SRC C_ON C_DUMP C_SRC PD VDD VSS
+.subckt kh_bias IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD VSS
 
 * REFERENCE DIODE
 * eight units of 0.3/4 um: 12.5 nA a unit at 27 C, subthreshold; long to hold DIBL error down.
@@ -18,16 +18,12 @@ XMA DA IREF VSS VSS sg13_lv_nmos w=0.3u l=4u m=16   ; sixteen units, 2 x IREF
 XSA IOTA PDB DA VSS sg13_lv_nmos w=0.5u l=0.13u      ; drain switch, opens in power-down
 
 * LEG B
-* An idle leg is cut at its source once its drain sits in the dump, and its gate stays on the
-* line, so the line sees no gate-charge step when the leg comes back.
-XMB DB IREF SB VSS sg13_lv_nmos w=0.3u l=4u m=16   ; sixteen units, equal to leg A
-XEB SB B_SRC VSS VSS sg13_lv_nmos w=4u l=0.13u        ; wide, so its drop is well under UT at 2 x IREF
+XMB DB IREF VSS VSS sg13_lv_nmos w=0.3u l=4u m=16   ; sixteen units, equal to leg A
 XSBON IOTA B_ON DB VSS sg13_lv_nmos w=0.5u l=0.13u
 XSBDUMP VDD B_DUMP DB VSS sg13_lv_nmos w=0.5u l=0.13u ; dump keeps the drain near its working level
 
 * LEG C
-XMC DC IREF SC VSS sg13_lv_nmos w=0.3u l=4u m=64   ; 64 units, 8 x IREF
-XEC SC C_SRC VSS VSS sg13_lv_nmos w=16u l=0.13u       ; four times leg B's switch
+XMC DC IREF VSS VSS sg13_lv_nmos w=0.3u l=4u m=64   ; 64 units, 8 x IREF
 XSCON IOTA C_ON DC VSS sg13_lv_nmos w=1u l=0.13u     ; four times leg B's current
 XSCDUMP VDD C_DUMP DC VSS sg13_lv_nmos w=1u l=0.13u
 

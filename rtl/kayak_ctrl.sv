@@ -11,8 +11,6 @@ module kayak_ctrl (
   output logic       B_DUMP,
   output logic       C_ON,
   output logic       C_DUMP,
-  output logic       B_SRC,       // leg B source switch
-  output logic       C_SRC,
   output logic       TEST_LO,
   output logic       TEST_HI,
   output logic       PRECHARGE,
@@ -46,23 +44,18 @@ module kayak_ctrl (
   (* keep *) sg13g2_nor3_1 test_hi_gate (.Y(TEST_HI), .A(trim_test_1_n), .B(TRIM_TEST[0]), .C(PD));
 
   // CORE
-  logic core_leg_b, core_leg_c, core_leg_b_enable, core_leg_c_enable, core_precharge, core_ready;
+  logic core_leg_b, core_leg_c, core_precharge, core_ready;
   logic [1:0] core_zone;
 
   kayak_ctrl_core core (
     .clock, .reset_n, .sample(TRACK), .warm(WARM), .hot(HOT), .trim_test(TRIM_TEST),
-    .leg_b(core_leg_b), .leg_c(core_leg_c),
-    .leg_b_enable(core_leg_b_enable), .leg_c_enable(core_leg_c_enable), .precharge(core_precharge),
+    .leg_b(core_leg_b), .leg_c(core_leg_c), .precharge(core_precharge),
     .ready(core_ready), .zone(core_zone)
   );
 
   // LEGS
-  kayak_ctrl_leg leg_b_pair (
-    .select(core_leg_b), .enable(core_leg_b_enable), .PD, .on(B_ON), .dump(B_DUMP), .source(B_SRC)
-  );
-  kayak_ctrl_leg leg_c_pair (
-    .select(core_leg_c), .enable(core_leg_c_enable), .PD, .on(C_ON), .dump(C_DUMP), .source(C_SRC)
-  );
+  kayak_ctrl_leg leg_b_pair (.select(core_leg_b), .PD, .on(B_ON), .dump(B_DUMP));
+  kayak_ctrl_leg leg_c_pair (.select(core_leg_c), .PD, .on(C_ON), .dump(C_DUMP));
 
   // OUTPUT CLAMPS
   (* keep *) sg13g2_nor2b_1 precharge_clamp (.Y(PRECHARGE), .A(PD), .B_N(core_precharge));
@@ -74,11 +67,9 @@ endmodule
 
 module kayak_ctrl_leg (
   input  logic select,  // leg drain onto the OTA
-  input  logic enable,  // leg source switch
   input  logic PD,
   output logic on,
-  output logic dump,
-  output logic source
+  output logic dump
 );
 
   // BREAK-BEFORE-MAKE
@@ -92,12 +83,5 @@ module kayak_ctrl_leg (
   (* keep *) sg13g2_nor2_1 dump_gate (.Y(dump), .A(dump_blocked), .B(on_late));
   (* keep *) sg13g2_dlygate4sd3_1 on_delay (.X(on_late), .A(on));
   (* keep *) sg13g2_dlygate4sd3_1 dump_delay (.X(dump_late), .A(dump));
-
-  // SOURCE SWITCH
-  // The delayed copy of on holds the source closed until the drain has left the OTA.
-  logic source_idle;
-
-  (* keep *) sg13g2_nor2_1 source_hold (.Y(source_idle), .A(enable), .B(on_late));
-  (* keep *) sg13g2_nor2_1 source_gate (.Y(source), .A(source_idle), .B(PD));
 
 endmodule

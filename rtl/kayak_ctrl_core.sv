@@ -8,8 +8,6 @@ module kayak_ctrl_core (
   input  logic [1:0] trim_test,
   output logic       leg_b,       // leg B onto the OTA
   output logic       leg_c,       // leg C onto the OTA
-  output logic       leg_b_enable, // leg B source switch
-  output logic       leg_c_enable, // leg C source switch
   output logic       precharge,   // zone core wake aid
   output logic       ready,
   output logic [1:0] zone
@@ -116,15 +114,9 @@ module kayak_ctrl_core (
   end
 
   // OUTPUTS
-  // A leg's source switch closes as soon as the reading asks for the leg, so the leg runs
-  // into its dump through the debounce, eight cycles or more, before it is steered onto
-  // the OTA. Every leg runs during the wake-up. A reading that changes in the cycle before
-  // the applying edge steers its leg in the cycle its source closes.
   assign leg_b = !zone_b_off;
   assign precharge = !ready && count < PRECHARGE_END;
   assign leg_c = zone_c_on;
-  assign leg_b_enable = leg_b || !read_b_off || !ready;
-  assign leg_c_enable = leg_c || read_c_on || !ready;
   assign zone  = search ? {hot_sync, warm_sync} : {zone_b_off, !zone_b_off && !zone_c_on};
 
 endmodule
