@@ -10,11 +10,11 @@ VPD PD 0 0
 BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 BTEMP NTEMP 0 V=temper+273.15
 
-* ZONE SELECT
+* ZONE SELECT, IDLE LEGS FLOATING
 VBON B_ON 0 {zone_b*vdd}
-VBDUMP B_DUMP 0 {(1-zone_b)*vdd}
+VBDUMP B_DUMP 0 0
 VCON C_ON 0 {zone_c*vdd}
-VCDUMP C_DUMP 0 {(1-zone_c)*vdd}
+VCDUMP C_DUMP 0 0
 XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD 0 kh_bias
 VIZONE IZONE 0 0.7
 

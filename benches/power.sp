@@ -14,8 +14,9 @@ BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
 * CONTROLS
 * PD is released at 2 us with SAMPLE high and VIN at 0.1 V; the wake window ends at the
-* SAMPLE fall at 22 us, and one sampling period at 100 kS/s follows, the 0.5 V level stepped
-* in 0.5 us into its hold so the buffer charges the DAC by the whole range.
+* SAMPLE fall at 22 us. The controller switches the unused bias legs off 3 to 4 us into
+* that hold, so the window is the sampling period from 26 us, with the 0.5 V level stepped
+* in during the first hold and so the buffer charging the DAC by the whole range.
 VPD PD 0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
 VCLK CLK 0 PULSE(0 {vdd} 0.137u 5n 5n 0.495u 1u)
 VSAMPLE SAMPLE 0 PWL(
@@ -52,7 +53,7 @@ CZONE0 ZONE0 0 5f
 .control
 save vout ready zone1 zone0 b_on c_on vddd xctrl.vddc xctrl.reset_n vsampler#branch vota#branch
 + vbias#branch vzone#branch vddd#branch
-tran 10n 32.2u 0 20n
+tran 10n 36.2u 0 20n
 
 * wake-up through the switched rail
 meas tran supply_v find v(vddd) at=1u
@@ -71,16 +72,16 @@ print rail_90_us reset_release_us ready_us zone_at_ready
 
 * legs over the window: 0 cold (B and C on), 1 mid (B on), 2 hot
 let legs_zone = 2 - (v(b_on) gt half_level) - (v(c_on) gt half_level)
-meas tran legs_zone_min min legs_zone from=22u to=32u
-meas tran legs_zone_max max legs_zone from=22u to=32u
+meas tran legs_zone_min min legs_zone from=26u to=36u
+meas tran legs_zone_max max legs_zone from=26u to=36u
 print legs_zone_min legs_zone_max
 
 * one sampling period
-meas tran sampler_a avg i(vsampler) from=22u to=32u
-meas tran ota_a avg i(vota) from=22u to=32u
-meas tran bias_a avg i(vbias) from=22u to=32u
-meas tran zone_a avg i(vzone) from=22u to=32u
-meas tran controller_a avg i(vddd) from=22u to=32u
+meas tran sampler_a avg i(vsampler) from=26u to=36u
+meas tran ota_a avg i(vota) from=26u to=36u
+meas tran bias_a avg i(vbias) from=26u to=36u
+meas tran zone_a avg i(vzone) from=26u to=36u
+meas tran controller_a avg i(vddd) from=26u to=36u
 let sampler_ua = -sampler_a * 1e6
 let ota_ua = -ota_a * 1e6
 let bias_ua = -bias_a * 1e6

@@ -9,7 +9,7 @@ BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 VBON B_ON 0 {vdd}
 VBDUMP B_DUMP 0 0
 VCON C_ON 0 0
-VCDUMP C_DUMP 0 {vdd}
+VCDUMP C_DUMP 0 0
 XBIAS IREF IOTA IZONE B_ON B_DUMP C_ON C_DUMP PD VDD 0 kh_bias
 XMZ1 IZONE IZONE VDD VDD sg13_lv_pmos w=2.15u l=2u    ; zone core input unit as IZONE load
 

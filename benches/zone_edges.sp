@@ -9,13 +9,15 @@ BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
 * LEG SELECTS
 * zone is 0 (cold), 1 (mid) or 2 (hot). With step = 1 the part starts in mid and leg C is
-* switched on 3 us into the first hold, break before make, as the controller does it.
+* switched on 3 us into the first hold, break before make, as the controller does it. An
+* idle leg's drain floats. With step = 1 leg C runs into its dump from the start, since the
+* controller opens the dump during the debounce, eight or more cycles before the step.
 .param bsel={zone < 1.5 ? 1 : 0} csel={zone < 0.5 ? 1 : 0}
 .param tstep={step > 0.5 ? 5.5u : 1}
 VBON BONS 0 {bsel*vdd}
-VBDUMP BDUMPS 0 {(1-bsel)*vdd}
+VBDUMP BDUMPS 0 0
 VCON CONS 0 PWL(0 {csel*vdd} {tstep+10n} {csel*vdd} {tstep+15n} {vdd})
-VCDUMP CDUMPS 0 PWL(0 {(1-csel)*vdd} {tstep} {(1-csel)*vdd} {tstep+5n} 0)
+VCDUMP CDUMPS 0 PWL(0 {step*vdd} {tstep} {step*vdd} {tstep+5n} 0)
 RBON BONS B_ON 1k
 RBDUMP BDUMPS B_DUMP 1k
 RCON CONS C_ON 1k

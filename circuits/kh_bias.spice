@@ -20,7 +20,7 @@ XSA IOTA PDB DA VSS sg13_lv_nmos w=0.5u l=0.13u      ; drain switch, opens in po
 * LEG B
 XMB DB IREF VSS VSS sg13_lv_nmos w=0.3u l=4u m=16   ; sixteen units, equal to leg A
 XSBON IOTA B_ON DB VSS sg13_lv_nmos w=0.5u l=0.13u
-XSBDUMP VDD B_DUMP DB VSS sg13_lv_nmos w=0.5u l=0.13u ; dump keeps the drain near its working level
+XSBDUMP VDD B_DUMP DB VSS sg13_lv_nmos w=0.5u l=0.13u ; brings the drain up before the leg is steered back
 
 * LEG C
 XMC DC IREF VSS VSS sg13_lv_nmos w=0.3u l=4u m=64   ; 64 units, 8 x IREF

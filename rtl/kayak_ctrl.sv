@@ -44,18 +44,19 @@ module kayak_ctrl (
   (* keep *) sg13g2_nor3_1 test_hi_gate (.Y(TEST_HI), .A(trim_test_1_n), .B(TRIM_TEST[0]), .C(PD));
 
   // CORE
-  logic core_leg_b, core_leg_c, core_precharge, core_ready;
+  logic core_leg_b, core_leg_c, core_leg_b_idle, core_leg_c_idle, core_precharge, core_ready;
   logic [1:0] core_zone;
 
   kayak_ctrl_core core (
     .clock, .reset_n, .sample(TRACK), .warm(WARM), .hot(HOT), .trim_test(TRIM_TEST),
-    .leg_b(core_leg_b), .leg_c(core_leg_c), .precharge(core_precharge),
+    .leg_b(core_leg_b), .leg_c(core_leg_c), .leg_b_idle(core_leg_b_idle), .leg_c_idle(core_leg_c_idle),
+    .precharge(core_precharge),
     .ready(core_ready), .zone(core_zone)
   );
 
   // LEGS
-  kayak_ctrl_leg leg_b_pair (.select(core_leg_b), .PD, .on(B_ON), .dump(B_DUMP));
-  kayak_ctrl_leg leg_c_pair (.select(core_leg_c), .PD, .on(C_ON), .dump(C_DUMP));
+  kayak_ctrl_leg leg_b_pair (.select(core_leg_b), .idle(core_leg_b_idle), .PD, .on(B_ON), .dump(B_DUMP));
+  kayak_ctrl_leg leg_c_pair (.select(core_leg_c), .idle(core_leg_c_idle), .PD, .on(C_ON), .dump(C_DUMP));
 
   // OUTPUT CLAMPS
   (* keep *) sg13g2_nor2b_1 precharge_clamp (.Y(PRECHARGE), .A(PD), .B_N(core_precharge));
@@ -67,6 +68,7 @@ endmodule
 
 module kayak_ctrl_leg (
   input  logic select,  // leg drain onto the OTA
+  input  logic idle,    // neither side, the drain left floating
   input  logic PD,
   output logic on,
   output logic dump
@@ -78,7 +80,7 @@ module kayak_ctrl_leg (
   logic on_blocked, dump_blocked, on_late, dump_late;
 
   (* keep *) sg13g2_nand2b_1 on_block (.Y(on_blocked), .A_N(PD), .B(select));
-  (* keep *) sg13g2_or2_1 dump_block (.X(dump_blocked), .A(select), .B(PD));
+  (* keep *) sg13g2_or3_1 dump_block (.X(dump_blocked), .A(select), .B(PD), .C(idle));
   (* keep *) sg13g2_nor2_1 on_gate (.Y(on), .A(on_blocked), .B(dump_late));
   (* keep *) sg13g2_nor2_1 dump_gate (.Y(dump), .A(dump_blocked), .B(on_late));
   (* keep *) sg13g2_dlygate4sd3_1 on_delay (.X(on_late), .A(on));

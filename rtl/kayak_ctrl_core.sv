@@ -8,6 +8,8 @@ module kayak_ctrl_core (
   input  logic [1:0] trim_test,
   output logic       leg_b,       // leg B onto the OTA
   output logic       leg_c,       // leg C onto the OTA
+  output logic       leg_b_idle,  // leg B off, its drain left floating
+  output logic       leg_c_idle,
   output logic       precharge,   // zone core wake aid
   output logic       ready,
   output logic [1:0] zone
@@ -31,6 +33,7 @@ module kayak_ctrl_core (
   logic hot_meta, hot_sync;
   logic sample_meta, sample_sync, sample_last;
   logic zone_b_off, zone_c_on;                // mid after reset
+  logic parked;                               // unused legs off, drains floating
   logic [4:0] count;
 
   logic zone_b_off_next, zone_c_on_next, ready_next;
@@ -100,7 +103,7 @@ module kayak_ctrl_core (
     if (!reset_n) begin
       {warm_meta, warm_sync, hot_meta, hot_sync} <= '0;
       {sample_meta, sample_sync, sample_last}    <= '0;
-      {zone_b_off, zone_c_on, ready}             <= '0;
+      {zone_b_off, zone_c_on, ready, parked}     <= '0;
       count <= '0;
     end else begin
       {warm_meta, warm_sync} <= {warm, warm_meta};
@@ -110,8 +113,21 @@ module kayak_ctrl_core (
       zone_c_on  <= zone_c_on_next;
       ready      <= ready_next;
       count      <= count_next;
+      if (!sample_sync && !sample_last)
+        parked <= ready && !search && !read_differs;
     end
   end
+
+  // LEG PARKING
+  // A leg the zone does not use is switched off, its drain left floating, once the
+  // reading has agreed with the zone. It runs into its dump again while a new zone is
+  // debounced, at least eight cycles before it is steered onto the OTA. Both moves kick
+  // the bias line, so they are made only from the fourth clock edge after a sample fall
+  // to the second after the next rise, after the SAR has taken the held value and about
+  // 3 us or more before the next one is held. With SAMPLE held high the legs stay as
+  // they are.
+  assign leg_b_idle = parked && zone_b_off;
+  assign leg_c_idle = parked && !zone_c_on;
 
   // OUTPUTS
   assign leg_b = !zone_b_off;

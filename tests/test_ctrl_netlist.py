@@ -13,7 +13,7 @@ BUILD = ROOT / "build"
 TOP_LINE = (".subckt kayak_ctrl CLK PD SAMPLE WARM HOT TRIM_TEST1 TRIM_TEST0 TRACK B_ON B_DUMP "
             "C_ON C_DUMP TEST_LO TEST_HI PRECHARGE READY ZONE1 ZONE0 VDDD VSS")
 CORE_LINE = (".subckt kayak_ctrl_core clock reset_n sample warm hot trim_test1 trim_test0 "
-             "leg_b leg_c precharge ready zone1 zone0 VDDC VSS")
+             "leg_b leg_c leg_b_idle leg_c_idle precharge ready zone1 zone0 VDDC VSS")
 DOMAINS = {"kayak_ctrl_core": "VDDC"}
 HAND = {"kayak_ctrl_rail": ["VDDC", "VDDD", "VSS"]}
 SPLIT_DOMAINS = {"inner": "VRAIL"}
@@ -93,7 +93,7 @@ def test_cosim_core_matches_the_gate_netlist(built):
     cosim = built_file("kayak_ctrl_cosim.spice")
     assert cosim.splitlines()[0] == CORE_LINE
     assert "Ain [clock reset_n sample warm hot trim_test1 trim_test0]" in cosim
-    assert "[leg_b leg_c precharge ready zone1 zone0] kayak_ctrl_core_out" in cosim
+    assert "[leg_b leg_c leg_b_idle leg_c_idle precharge ready zone1 zone0] kayak_ctrl_core_out" in cosim
     # fifteen flip-flop clock pins of 2.77 fF and a wire
     load = re.search(r"^Cload_clock clock VSS (\S+)$", cosim, re.MULTILINE)
     assert load and 42e-15 < float(load.group(1)) < 70e-15
