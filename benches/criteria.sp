@@ -61,47 +61,127 @@ XZONE IZONE L4 L3 L2 L1 L0 H4 H3 H2 H1 H0 TL TH PD WARM HOT PD VDD 0 kh_zone
 CWARM WARM 0 3f
 CHOT HOT 0 3f
 
+* HYSTERESIS BRANCHES
+* A dc sweep cannot follow the snap at a trip, so each trip is read on a static branch of the
+* hysteresis. The branches are set through nets, which keep their names in an extracted core, where
+* the devices are renumbered. The switches below are bench settings, static within an analysis and
+* set between analyses by their control sources like the test and code sources; with every control
+* at 0 the core is as drawn. VHOLD holds LOOUTB and HIOUTB low through 10 kOhm, so the hysteresis
+* switches stay open (warm branch). VSHORT also shorts the hysteresis segments, as those switches do
+* while cold (cold branch). VFORCE drives LOOUT and HIOUT from VSTAGE for the output stages' own sweep.
+VHOLD HOLD 0 0
+VSHORT SHORT 0 0
+VFORCE FORCE 0 0
+VSTAGE STAGE 0 0.3
+VHOLDLO HOLDLO 0 0
+VHOLDHI HOLDHI 0 0
+SLOHOLD xzone.xdet.looutb HOLDLO HOLD 0 benchsw
+SHIHOLD xzone.xdet.hioutb HOLDHI HOLD 0 benchsw
+SLOSHORT xzone.xdet.lon15 xzone.xdet.lon18 SHORT 0 shortsw
+SHISHORT xzone.xdet.hin19 xzone.xdet.hin22 SHORT 0 shortsw
+SLOFORCE xzone.xdet.loout STAGE FORCE 0 benchsw
+SHIFORCE xzone.xdet.hiout STAGE FORCE 0 benchsw
+.model benchsw sw vt=0.5 vh=0 ron=10k roff=1e15
+.model shortsw sw vt=0.5 vh=0 ron=1 roff=1e15
+
 * SOLVER
 * Newton from the first guess alone never converges on this netlist, so every operating point goes
 * straight to gmin stepping. Next to a trip a dc sweep point can need more than the default 50 Newton
 * iterations (cold branch at slow), so itl2 is 500. ngspice's transient fallback stays as the last
-* resort: with it switched off, sweeps of some mismatch samples stop at a trip, where gmin and source
-* stepping fail from the point before and a fresh operating point fails too. itl1 stays at its
-* default: at 500 it made each operating point that still fails cost five times as long, up to 14
-* minutes a run at skew_fs (doc/failures.rst).
+* resort, and signoff notes every run that needs it. itl1 stays at its default: at 500 it made each
+* operating point that still fails cost five times as long (doc/failures.rst).
 .option noopiter itl2=500
 .nodeset v(xzone.vctat)=0.55 v(xzone.xdet.vdet)=0.85 v(xzone.xdet.rx)=0.52
 
 .control
-save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
+save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) v(xzone.xdet.loout) v(xzone.xdet.hiout) i(vsup) i(vholdhi)
 set ok = 1
-
-* NETLIST CHECK
-* The hysteresis branches alter devices by their schematic names. Where the zone core comes from
-* an extraction with other names the run stops here, with no figures.
-let found = 0
-let found = @n.xzone.xdet.xlosh.nsg13_lv_nmos[w]
-if found = 0
-  echo "criteria: the zone core has no device xzone.xdet.xlosh, so the hysteresis branches cannot be set"
-  quit
-end
 
 * MISMATCH SAMPLES
 * A mismatch sample draws a threshold offset for every device. It needs only the searches and the
 * trimmed trips at the nominal supply, so the untrimmed, supply and end-code sweeps are left out.
-let offset = @n.xzone.xdet.xlon1.nsg13_lv_nmos[delvto]
+* kh_bias stays a schematic in every configuration, so its reference device tells a sample apart.
+let offset = @n.xbias.xmref.nsg13_lv_nmos[delvto]
 set sample = 0
 if abs(offset) > 0
   set sample = 1
 end
 
+* STAGE THRESHOLDS
+* With the stage outputs held, WARM and HOT no longer switch, so every trip is read where LOOUT or
+* HIOUT crosses its output stage's threshold. That threshold comes from the stage's own sweep: LOOUT
+* and HIOUT driven from VSTAGE in 2 mV steps, the threshold being the input at which WARM or HOT
+* crosses half the supply. It is right for every analysis of the run because the stage sees the
+* inverter through its input gates alone and runs on the same IZONE and VDD, in the same corner and
+* sample; holding its output moved LOOUT by less than 40 uV. The threshold falls by about 1.3 mV/K,
+* nearly linearly, so it is swept at 27 C (the searches) and 60 C and taken on the line through both:
+* over -10 to 75 C the line stays within 5 mV of the sweeps (typical), under 0.05 C at the trips.
+* itl2 is lowered for these sweeps alone, because the point where WARM swings would otherwise spend
+* 500 iterations before gmin stepping. thr holds supply (nominal, 1.08, 1.32 V), then temperature
+* (27, 60 C), then output (WARM, HOT), after a leading 0.
+set thr = ( 0 )
+set vnom = 0
+foreach run 2 3 4
+  set skip = 0
+  if $sample = 1
+    if $run <> 2
+      set skip = 1
+    end
+  end
+  if $skip = 0
+    foreach at 27 60
+      reset
+      option itl2 = 40
+      alter vforce dc = 1
+      if $run = 3
+        alter vsup dc = 1.08
+        alter vsupb dc = 1.08
+      end
+      if $run = 4
+        alter vsup dc = 1.32
+        alter vsupb dc = 1.32
+      end
+      dc vstage 0.05 0.65 0.002 temp $at $at 1
+      option itl2 = 500
+      if $run = 2
+        let w = v(vdd)[0]
+        set vnom = "$&w"
+      end
+      foreach out 1 2
+        if $out = 1
+          let d = v(warm) - v(half)
+        else
+          let d = v(hot) - v(half)
+        end
+        let n = length(d)
+        let k = 1
+        let x = -1
+        while k < n
+          if d[k] >= 0
+            if d[k-1] < 0
+              let x = k - 1 + d[k-1]/(d[k-1] - d[k])
+              break
+            end
+          end
+          let k = k + 1
+        end
+        if x < 0
+          echo "criteria: output stage $out did not switch between 0.05 and 0.65 V at $at C (sweep $run)"
+          quit
+        end
+        let w = 0.05 + 0.002*x
+        set thr = ( $thr "$&w" )
+      end
+    end
+  end
+end
+
 * HYSTERESIS BRANCHES
-* A dc sweep cannot follow the snap at a trip, so each trip is read on its static branch, with the
-* hysteresis switch scaled to nothing. The warm branch keeps the hysteresis segments in the chain and
-* gives the falling trip and the searches. The cold branch turns those segments into 10/1 um devices
-* (a short, without the gate leakage a larger multiplier would add to VCTAT) and gives the rising trip.
-* Every analysis starts from a reset netlist. Started from the last solution, the CTAT and rail diodes
-* can settle 30 to 50 mV away from a fresh operating point at the same temperature and supply.
+* The warm branch holds the stage outputs low and keeps the hysteresis segments in the chain, and
+* gives the falling trip and the searches. The cold branch shorts those segments and gives the
+* rising trip. Every analysis starts from a reset netlist. Started from the last solution, the CTAT
+* and rail diodes can settle 30 to 50 mV away from a fresh operating point at the same temperature
+* and supply.
 
 * SEARCHES
 * Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). A search keeps the first
@@ -132,12 +212,15 @@ foreach crit 1 2
   if $crit = 2
     set slope = 0.6
   end
+  let w = 1 + $crit
+  set i27 = "$&w"
+  let w = 3 + $crit
+  set i60 = "$&w"
   repeat 12
     let w = $tries + 1
     set tries = "$&w"
     reset
-    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+    alter vhold dc = 1
     if $crit = 1
       alter etl gain = 1
       alter vclo dc = $p
@@ -155,12 +238,14 @@ foreach crit 1 2
       set points = 41
     end
     if $crit = 1
-      let d = v(warm) - v(half)
+      let d = v(xzone.xdet.loout)
     else
-      let d = v(hot) - v(half)
+      let d = v(xzone.xdet.hiout)
     end
-    let vc = v(xzone.vctat)
     let n = length(d)
+    let tv = 67 - vector(n)
+    let d = d - $thr[$i27] - ($thr[$i60] - $thr[$i27])*(tv - 27)/33
+    let vc = v(xzone.vctat)
     if n < $points
       echo "criterion $crit search: the sweep at position $p stopped early"
       set ok = 0
@@ -248,17 +333,14 @@ foreach crit 1 2
   set pos$crit = $hi
   echo "criterion $crit search: position $hi after $tries sweeps"
 end
-let vnom = v(vdd)[$at27]
-set vnom = "$&vnom"
-
 * TRIP POINTS
 * Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V
 * and 1.32 V (falling trip only), 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.
-* A sweep runs from hot to cold, each point starting from the one before. A trip is read where the
-* output first falls through half the supply, linearly between the two points around it. Each sweep
-* starts four steps early and those points are not read, because at slow the points just after the
-* first operating point can settle on a false state of the output stage (HOT low for one or two
-* points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps for a
+* A sweep runs from hot to cold, each point starting from the one before. A trip is read where
+* LOOUT or HIOUT first falls through its stage threshold, linearly between the two points around it.
+* Each sweep starts four steps early and those points are not read, because at slow the points just
+* after the first operating point settled on a false state of the output stage before the stage
+* outputs were held (HOT low for one or two points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps for a
 * mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
 * 0.5 C steps. A mismatch sample starts at 75 C as well: its high rising trip can lie above 65 C
 * (68.25 C in one skew_sf sample). The untrimmed and end-code sweeps take 4 C steps, and the step
@@ -269,6 +351,7 @@ foreach run 1 2 3 4 7 8
   set stop = -10
   set step = 0.25
   set supply = $vnom
+  set stage = 1
   set code1 = $pos1
   set code2 = $pos2
   set branches = 2
@@ -282,12 +365,14 @@ foreach run 1 2 3 4 7 8
   end
   if $run = 3
     set supply = 1.08
+    set stage = 2
     set stop = -42
     set step = 0.5
     set branches = 3
   end
   if $run = 4
     set supply = 1.32
+    set stage = 3
     set start = 85
     set step = 0.5
     set branches = 3
@@ -323,41 +408,31 @@ foreach run 1 2 3 4 7 8
     end
     if $skip = 0
       reset
-      save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
-      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+      save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) v(xzone.xdet.loout) v(xzone.xdet.hiout) i(vsup) i(vholdhi)
+      alter vhold dc = 1
+      if $branch = 1
+        alter vshort dc = 1
+      end
       alter vclo dc = $code1
       alter vchi dc = $code2
       alter vsup dc = $supply
       alter vsupb dc = $supply
-      set width = 1e-6
-      set length = 11e-6
-      if $branch = 1
-        set width = 10e-6
-        set length = 1e-6
-      end
-      alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin20.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin20.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin21.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin21.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin22.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin22.nsg13_lv_nmos[l] = $length
       let first = $start + 4*$step
       set first = "$&first"
       dc temp $first $stop -$step
       foreach out 1 2
         if $out = 1
-          let d = v(warm) - v(half)
+          let d = v(xzone.xdet.loout)
         else
-          let d = v(hot) - v(half)
+          let d = v(xzone.xdet.hiout)
         end
         let n = length(d)
+        let tv = $first - $step*vector(n)
+        let w = $out + 4*$stage - 3
+        set i27 = "$&w"
+        let w = $out + 4*$stage - 1
+        set i60 = "$&w"
+        let d = d - $thr[$i27] - ($thr[$i60] - $thr[$i27])*(tv - 27)/33
         let k = 5
         let x = -1
         while k < n
@@ -391,7 +466,9 @@ foreach run 1 2 3 4 7 8
           if $sample = 0
             let vd = v(xzone.xdet.vdet)
             let vc = v(xzone.vctat)
-            let is = -i(vsup)*1e6
+* At 27 C HIOUTB is high in operation and draws nothing, while held low it takes the stage's
+* limited current. LOOUTB is low in operation as well as held, and keeps its current.
+            let is = (-i(vsup) - i(vholdhi))*1e6
             let vd10 = vd[4 + (75 - 10)/0.25]
             let vd55 = vd[4 + (75 - 55)/0.25]
             let ctslo = (vc[4 + (75 - 15)/0.25] - vc[4 + (75 - 5)/0.25])/10
