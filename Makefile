@@ -7,11 +7,11 @@ export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all layout layout-png test check clean crossings output-stage
+.PHONY: all layout extracted layout-png test check clean crossings output-stage
 
 CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
 
-all: $(CONTROLLER) layout
+all: $(CONTROLLER) layout extracted
 
 # CONTROLLER
 build/kayak_ctrl.json: rtl/kayak_ctrl.sv rtl/kayak_ctrl_core.sv rtl/kayak_ctrl_rail.v scripts/synth_ctrl.tcl
@@ -57,6 +57,15 @@ build/layout/kh_zone.gds: build/kh_zone_table.tcl layout/kh_zone.tcl
 	  layout/kh_zone.tcl < /dev/null > build/kh_zone.magic.log 2>&1
 	@grep '^kh_zone: ' build/kh_zone.magic.log && test -s $@ || { tail -20 build/kh_zone.magic.log; exit 1; }
 
+# EXTRACTED ZONE CORE
+# Magic's extraction drops the npn13G2 instance parameter selft=0, so the core would simulate with
+# self-heating. signoff/kh_zone.toml signs off this copy, with selft=0 put back.
+extracted: build/kh_zone_extracted.spice
+
+build/kh_zone_extracted.spice: build/layout/kh_zone.gds $(ZONE_SCHEMATIC) scripts/npn_selft.py
+	signoff extract -D zone_netlist= --out build/extract-kh_zone signoff/kh_zone.toml kh_zone
+	$(PYTHON) scripts/npn_selft.py build/extracted/kh_zone.spice -o $@
+
 # Committed picture of the layout; needs KLayout's Python module.
 layout-png: build/layout/kh_zone.gds layout/kh_zone_png.py
 	$(KLAYOUT_PYTHON) layout/kh_zone_png.py $< doc/kh_zone_layout.png
@@ -70,7 +79,7 @@ test: $(CONTROLLER)
 # while alone beside four other simulations it took 7.7 minutes at typical (signoff sim).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-check: test layout
+check: test layout extracted
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
@@ -91,4 +100,4 @@ output-stage:
 	$(PYTHON) scripts/output_stage.py --jobs 2 --folder $(OUTPUT_STAGE_RUNS)
 
 clean:
-	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout
+	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout build/extracted build/kh_zone_extracted.spice

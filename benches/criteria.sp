@@ -130,7 +130,6 @@ foreach run 2 3 4
   end
   if $skip = 0
     foreach at 27 60
-      reset
       option itl2 = 40
       alter vforce dc = 1
       if $run = 3
@@ -179,19 +178,21 @@ end
 * HYSTERESIS BRANCHES
 * The warm branch holds the stage outputs low and keeps the hysteresis segments in the chain, and
 * gives the falling trip and the searches. The cold branch shorts those segments and gives the
-* rising trip. Every analysis starts from a reset netlist. Started from the last solution, the CTAT
-* and rail diodes can settle 30 to 50 mV away from a fresh operating point at the same temperature
-* and supply.
+* rising trip. Each analysis sets every bench control itself and none resets the netlist, which
+* cost 0.6 s a time. Every operating point goes straight to gmin stepping, which starts from
+* 10 mS on every node and so forgets the last solution: without the resets the figures of three
+* nominal runs (typical, slow, skew_sf) and four samples stayed the same to every printed digit.
 
 * SEARCHES
 * Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). A search keeps the first
 * code position that drops the output at 27 C, as the stepwise search on the chip finds it, and ends
 * when it holds two neighbouring positions, the upper one low and the lower one high. A position is
-* tried with a dc sweep of temperature in 1 C steps that starts at 67 C, above the trips it looks for,
-* and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
-* transient fallback at skew_fs, and sweeps in 2 or 4 C steps stopped at a flip or landed on false
-* states of the npn diodes, with VCTAT 2 mV off and the output no longer monotonic in the code
-* (doc/failures.rst). The middle position is tried first and swept on to 7 C; its trip predicts
+* tried with a dc sweep of temperature in 0.5 C steps that starts at 67 C, above the trips it looks
+* for, and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
+* transient fallback at skew_fs, sweeps in 2 or 4 C steps stopped at a flip or landed on false
+* states of the npn diodes, with VCTAT 2 mV off and the output no longer monotonic in the code, and
+* with the stage outputs held a 1 C step still failed next to the low flip in the nominal skew_fs
+* run, where 0.5 C steps cost 15 % more iterations (doc/failures.rst). The middle position is tried first and swept on to 7 C; its trip predicts
 * the flip position from the trip's move a position in the search modes at tt, 1.3 C in TEST_LO and
 * 0.6 C in TEST_HI (three CTAT units, a steeper VCTAT). From there the search walks by one position,
 * doubling the walk while the output stays on the same side, and bisects once the flip is bracketed.
@@ -219,23 +220,28 @@ foreach crit 1 2
   repeat 12
     let w = $tries + 1
     set tries = "$&w"
-    reset
+    alter vforce dc = 0
     alter vhold dc = 1
+    alter vshort dc = 0
+    alter vsup dc = $vnom
+    alter vsupb dc = $vnom
+    alter vclo dc = 15
+    alter vchi dc = 15
     if $crit = 1
       alter etl gain = 1
+      alter eth gain = 0
       alter vclo dc = $p
     else
+      alter etl gain = 0
       alter eth gain = 1
       alter vchi dc = $p
     end
     if $phase = 0
-      dc temp 67 7 -1
-      set at27 = 40
-      set points = 61
+      dc temp 67 7 -0.5
+      set points = 121
     else
-      dc temp 67 27 -1
-      set at27 = 40
-      set points = 41
+      dc temp 67 27 -0.5
+      set points = 81
     end
     if $crit = 1
       let d = v(xzone.xdet.loout)
@@ -243,7 +249,7 @@ foreach crit 1 2
       let d = v(xzone.xdet.hiout)
     end
     let n = length(d)
-    let tv = 67 - vector(n)
+    let tv = 67 - 0.5*vector(n)
     let d = d - $thr[$i27] - ($thr[$i60] - $thr[$i27])*(tv - 27)/33
     let vc = v(xzone.vctat)
     if n < $points
@@ -251,9 +257,9 @@ foreach crit 1 2
       set ok = 0
       break
     end
-    if d[$at27] < 0
+    if d[80] < 0
       set hi = $p
-      let w = vc[$at27]
+      let w = vc[80]
       set vtest$crit = "$&w"
       set now = -1
     else
@@ -279,7 +285,7 @@ foreach crit 1 2
         let k = k + 1
       end
       if x >= 0
-        let q = floor($p + (27 - (67 - x))/$slope) + 1
+        let q = floor($p + (27 - (67 - 0.5*x))/$slope) + 1
         set phase = 1
       else
         let q = floor(($lo + $hi)/2)
@@ -407,9 +413,11 @@ foreach run 1 2 3 4 7 8
       set skip = 1
     end
     if $skip = 0
-      reset
-      save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) v(xzone.xdet.loout) v(xzone.xdet.hiout) i(vsup) i(vholdhi)
+      alter vforce dc = 0
       alter vhold dc = 1
+      alter vshort dc = 0
+      alter etl gain = 0
+      alter eth gain = 0
       if $branch = 1
         alter vshort dc = 1
       end
