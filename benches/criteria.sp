@@ -86,11 +86,13 @@ SHIFORCE xzone.xdet.hiout STAGE FORCE 0 benchsw
 
 * SOLVER
 * Newton from the first guess alone never converges on this netlist, so every operating point goes
-* straight to gmin stepping. Next to a trip a dc sweep point can need more than the default 50 Newton
-* iterations (cold branch at slow), so itl2 is 500. ngspice's transient fallback stays as the last
-* resort, and signoff notes every run that needs it. itl1 stays at its default: at 500 it made each
-* operating point that still fails cost five times as long (doc/failures.rst).
-.option noopiter itl2=500
+* straight to gmin stepping. itl2 bounds every gmin step as well as each sweep point, and most of an
+* operating point's iterations are gmin steps that run into it: at 100 instead of 500 the runs took
+* about 30 % less, with the same figures to every printed digit and no transient fallback (typical,
+* slow and skew_fs nominal, eight samples at fast and skew_fs). At 500 it was needed while WARM and
+* HOT still swung within the sweeps. itl1 stays at its default: at 500 it made each operating point
+* that still fails cost five times as long (doc/failures.rst).
+.option noopiter itl2=100
 .nodeset v(xzone.vctat)=0.55 v(xzone.xdet.vdet)=0.85 v(xzone.xdet.rx)=0.52
 
 .control
@@ -111,14 +113,14 @@ end
 * With the stage outputs held, WARM and HOT no longer switch, so every trip is read where LOOUT or
 * HIOUT crosses its output stage's threshold. That threshold comes from the stage's own sweep: LOOUT
 * and HIOUT driven from VSTAGE in 2 mV steps, the threshold being the input at which WARM or HOT
-* crosses half the supply. It is right for every analysis of the run because the stage sees the
+* crosses half the supply. It holds for every analysis of the run, because the stage sees the
 * inverter through its input gates alone and runs on the same IZONE and VDD, in the same corner and
-* sample; holding its output moved LOOUT by less than 40 uV. The threshold falls by about 1.3 mV/K,
-* nearly linearly, so it is swept at 27 C (the searches) and 60 C and taken on the line through both:
-* over -10 to 75 C the line stays within 5 mV of the sweeps (typical), under 0.05 C at the trips.
-* itl2 is lowered for these sweeps alone, because the point where WARM swings would otherwise spend
-* 500 iterations before gmin stepping. thr holds supply (nominal, 1.08, 1.32 V), then temperature
-* (27, 60 C), then output (WARM, HOT), after a leading 0.
+* sample. Holding the stage output moves LOOUT and HIOUT by less than 0.1 mV through the gates'
+* leakage. The threshold falls by about 1.3 mV/K, nearly linearly, so it is swept at 27 C (the
+* searches) and 60 C and taken on the line through both. From 0 to 75 C the line stays within
+* 2.5 mV of sweeps every 5 C (typical), which moves a trip by at most 0.12 C where LOOUT crosses
+* slowest (20 mV/K). thr holds supply (nominal, 1.08, 1.32 V), then temperature (27, 60 C), then
+* output (WARM, HOT), after a leading 0.
 set thr = ( 0 )
 set vnom = 0
 foreach run 2 3 4
@@ -130,8 +132,9 @@ foreach run 2 3 4
   end
   if $skip = 0
     foreach at 27 60
-      option itl2 = 40
       alter vforce dc = 1
+      alter vhold dc = 0
+      alter vshort dc = 0
       if $run = 3
         alter vsup dc = 1.08
         alter vsupb dc = 1.08
@@ -141,7 +144,6 @@ foreach run 2 3 4
         alter vsupb dc = 1.32
       end
       dc vstage 0.05 0.65 0.002 temp $at $at 1
-      option itl2 = 500
       if $run = 2
         let w = v(vdd)[0]
         set vnom = "$&w"
@@ -180,23 +182,23 @@ end
 * gives the falling trip and the searches. The cold branch shorts those segments and gives the
 * rising trip. Each analysis sets every bench control itself and none resets the netlist, which
 * cost 0.6 s a time. Every operating point goes straight to gmin stepping, which starts from
-* 10 mS on every node and so forgets the last solution: without the resets the figures of three
-* nominal runs (typical, slow, skew_sf) and four samples stayed the same to every printed digit.
+* 10 mS on every node and so forgets the last solution: without the resets the figures of the five
+* nominal runs and eight samples at fast and skew_fs stayed the same to every printed digit.
 
 * SEARCHES
 * Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). A search keeps the first
 * code position that drops the output at 27 C, as the stepwise search on the chip finds it, and ends
 * when it holds two neighbouring positions, the upper one low and the lower one high. A position is
-* tried with a dc sweep of temperature in 0.5 C steps that starts at 67 C, above the trips it looks
-* for, and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
+* tried with a dc sweep of temperature in 0.5 C steps from 67 C, above the trips it looks for, to
+* 7 C, and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
 * transient fallback at skew_fs, sweeps in 2 or 4 C steps stopped at a flip or landed on false
 * states of the npn diodes, with VCTAT 2 mV off and the output no longer monotonic in the code, and
 * with the stage outputs held a 1 C step still failed next to the low flip in the nominal skew_fs
-* run, where 0.5 C steps cost 15 % more iterations (doc/failures.rst). The middle position is tried first and swept on to 7 C; its trip predicts
-* the flip position from the trip's move a position in the search modes at tt, 1.3 C in TEST_LO and
-* 0.6 C in TEST_HI (three CTAT units, a steeper VCTAT). From there the search walks by one position,
-* doubling the walk while the output stays on the same side, and bisects once the flip is bracketed.
-* The prediction only orders the sweeps; the result is the bracketed flip.
+* run (doc/failures.rst). The middle position is tried first. Each sweep's trip predicts the flip
+* position, from the trip's move a position measured between the last two sweeps, or at first from
+* its value in the search modes at tt (1.3 C in TEST_LO, 0.6 C in TEST_HI, where three CTAT units
+* give a steeper VCTAT). A sweep without a trip between 65 and 7 C bisects instead. The prediction
+* only orders the sweeps; the result is the bracketed flip.
 set pos1 = 15
 set pos2 = 15
 set vtest1 = 0
@@ -205,14 +207,14 @@ foreach crit 1 2
   set lo = -1
   set hi = 31
   set p = 15
-  set phase = 0
-  set jump = 1
-  set side = 0
   set tries = 0
-  set slope = 1.3
+  set slope0 = 1.3
   if $crit = 2
-    set slope = 0.6
+    set slope0 = 0.6
   end
+  set slope = $slope0
+  set plast = -1
+  set tlast = 0
   let w = 1 + $crit
   set i27 = "$&w"
   let w = 3 + $crit
@@ -236,13 +238,7 @@ foreach crit 1 2
       alter eth gain = 1
       alter vchi dc = $p
     end
-    if $phase = 0
-      dc temp 67 7 -0.5
-      set points = 121
-    else
-      dc temp 67 27 -0.5
-      set points = 81
-    end
+    dc temp 67 7 -0.5
     if $crit = 1
       let d = v(xzone.xdet.loout)
     else
@@ -252,7 +248,7 @@ foreach crit 1 2
     let tv = 67 - 0.5*vector(n)
     let d = d - $thr[$i27] - ($thr[$i60] - $thr[$i27])*(tv - 27)/33
     let vc = v(xzone.vctat)
-    if n < $points
+    if n < 121
       echo "criterion $crit search: the sweep at position $p stopped early"
       set ok = 0
       break
@@ -261,55 +257,42 @@ foreach crit 1 2
       set hi = $p
       let w = vc[80]
       set vtest$crit = "$&w"
-      set now = -1
     else
       set lo = $p
-      set now = 1
     end
     let w = $hi - $lo
     if w < 1.5
       break
     end
 
-* Next position, kept strictly inside the bracket.
-    if $phase = 0
-      let k = 5
-      let x = -1
-      while k < n
-        if d[k] < 0
-          if d[k-1] >= 0
-            let x = k - 1 + d[k-1]/(d[k-1] - d[k])
-            break
+* Next position, kept strictly inside the bracket
+    let k = 5
+    let x = -1
+    while k < n
+      if d[k] < 0
+        if d[k-1] >= 0
+          let x = k - 1 + d[k-1]/(d[k-1] - d[k])
+          break
+        end
+      end
+      let k = k + 1
+    end
+    if x >= 0
+      let t = 67 - 0.5*x
+      if $plast >= 0
+        let w = (t - $tlast)/($p - $plast)
+        if w > $slope0/3
+          if w < 3*$slope0
+            set slope = "$&w"
           end
         end
-        let k = k + 1
       end
-      if x >= 0
-        let q = floor($p + (27 - (67 - 0.5*x))/$slope) + 1
-        set phase = 1
-      else
-        let q = floor(($lo + $hi)/2)
-        set phase = 2
-      end
-      set now = 0
+      let q = floor($p + (27 - t)/$slope) + 1
+      set plast = $p
+      set tlast = "$&t"
     else
-      if $phase = 1
-        let w = $side*$now
-        if w > 0
-          let w = 2*$jump
-          set jump = "$&w"
-        end
-        if w < 0
-          set phase = 2
-        end
-      end
-      if $phase = 1
-        let q = $p + $now*$jump
-      else
-        let q = floor(($lo + $hi)/2)
-      end
+      let q = floor(($lo + $hi)/2)
     end
-    set side = $now
     if q < $lo + 1
       let q = $lo + 1
     end
@@ -339,6 +322,7 @@ foreach crit 1 2
   set pos$crit = $hi
   echo "criterion $crit search: position $hi after $tries sweeps"
 end
+
 * TRIP POINTS
 * Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V
 * and 1.32 V (falling trip only), 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.

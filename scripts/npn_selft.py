@@ -5,8 +5,16 @@ import re
 import sys
 from pathlib import Path
 
-NPN = re.compile(r"^\s*x\S*\s+(\S+\s+){4}npn13g2\b", re.IGNORECASE)
 SELFT = re.compile(r"\bselft\s*=\s*\S+", re.IGNORECASE)
+
+
+def is_npn(line):
+    """True for a subcircuit instance of npn13G2: the last word before its first parameter."""
+    words = line.split()
+    if not words or not words[0].lower().startswith("x"):
+        return False
+    cut = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    return cut >= 3 and words[cut - 1].lower() == "npn13g2"
 
 
 def restore(text):
@@ -14,7 +22,7 @@ def restore(text):
     lines = []
     count = 0
     for line in text.splitlines():
-        if NPN.match(line):
+        if is_npn(line):
             count += 1
             if SELFT.search(line):
                 line = SELFT.sub("selft=0", line)

@@ -30,6 +30,13 @@ def test_mos_with_npn13g2_in_a_net_name_is_left_alone():
     assert text.splitlines()[2].endswith("l=1u")
 
 
+def test_npn_with_five_terminals_or_no_parameters_is_found():
+    text, count = npn_selft.restore(".subckt a B\nX7 c b e s t npn13G2 nx=2\nX8 c b e s npn13g2\n.ends a\n")
+    assert count == 2
+    assert text.splitlines()[1] == "X7 c b e s t npn13G2 nx=2 selft=0"
+    assert text.splitlines()[2] == "X8 c b e s npn13g2 selft=0"
+
+
 def test_netlist_without_npn_fails(tmp_path):
     with pytest.raises(ValueError, match="npn13G2"):
         npn_selft.restore((CASES / "npn_selft_no_npn.spice").read_text())
