@@ -66,9 +66,10 @@ CHOT HOT 0 3f
 * hysteresis. The branches are set through nets, which keep their names in an extracted core, where
 * the devices are renumbered. The switches below are bench settings, static within an analysis and
 * set between analyses by their control sources like the test and code sources; with every control
-* at 0 the core is as drawn. VHOLD holds LOOUTB and HIOUTB low through 10 kOhm, so the hysteresis
-* switches stay open (warm branch). VSHORT also shorts the hysteresis segments, as those switches do
-* while cold (cold branch). VFORCE drives LOOUT and HIOUT from VSTAGE for the output stages' own sweep.
+* at 0 the core is as drawn, and none of them stands between blocks in operation. VHOLD holds LOOUTB
+* and HIOUTB low through 10 kOhm, so the hysteresis switches stay open (warm branch). VSHORT shorts
+* the hysteresis segments through 1 Ohm, as those switches do while cold (cold branch, with VHOLD
+* on as well). VFORCE drives LOOUT and HIOUT from VSTAGE for the output stages' own sweep.
 VHOLD HOLD 0 0
 VSHORT SHORT 0 0
 VFORCE FORCE 0 0
@@ -96,6 +97,9 @@ SHIFORCE xzone.xdet.hiout STAGE FORCE 0 benchsw
 .nodeset v(xzone.vctat)=0.55 v(xzone.xdet.vdet)=0.85 v(xzone.xdet.rx)=0.52
 
 .control
+* Inner nets go by their schematic names. signoff writes them as the extracted core's own
+* (xzone.xdet_loout) in this section too, and a net missing from the core stops the run with
+* ngspice's "no such vector", so no figure is printed.
 save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) v(xzone.xdet.loout) v(xzone.xdet.hiout) i(vsup) i(vholdhi)
 set ok = 1
 
@@ -328,12 +332,12 @@ end
 * and 1.32 V (falling trip only), 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.
 * A sweep runs from hot to cold, each point starting from the one before. A trip is read where
 * LOOUT or HIOUT first falls through its stage threshold, linearly between the two points around it.
-* Each sweep starts four steps early and those points are not read, because at slow the points just
-* after the first operating point settled on a false state of the output stage before the stage
-* outputs were held (HOT low for one or two points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps for a
-* mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
-* 0.5 C steps. A mismatch sample starts at 75 C as well: its high rising trip can lie above 65 C
-* (68.25 C in one skew_sf sample). The untrimmed and end-code sweeps take 4 C steps, and the step
+* Each sweep starts four steps early and those points are not read: at slow, before the stage
+* outputs were held, the points just after the first operating point settled on a false state of
+* the output stage (HOT low for one or two points, then high again). The error rows rest on sweep 2
+* in 0.25 C steps (0.5 C steps for a mismatch sample, which halves its cost; a trip is then read to
+* 0.25 C), the supply sweeps on 0.5 C steps. A mismatch sample starts at 75 C as well, since a high
+* rising trip can lie above 65 C. The untrimmed and end-code sweeps take 4 C steps, and the step
 * figures are the mean code step between the end codes. A branches value of 3 keeps the warm
 * branch alone, 4 skips the sweep.
 foreach run 1 2 3 4 7 8
