@@ -7,11 +7,11 @@ export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all layout layout-png antenna test check clean crossings output-stage
+.PHONY: all layout extracted layout-png antenna test check clean crossings output-stage
 
 CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
 
-all: $(CONTROLLER) layout
+all: $(CONTROLLER) layout extracted
 
 # CONTROLLER
 build/kayak_ctrl.json: rtl/kayak_ctrl.sv rtl/kayak_ctrl_core.sv rtl/kayak_ctrl_rail.v scripts/synth_ctrl.tcl
@@ -47,9 +47,8 @@ ZONE_SCHEMATIC := circuits/kh_zone.spice circuits/kh_ctat.spice circuits/kh_dete
 # Budgets of the wiring in fF: VCTAT carries the wake-up, VDET the rail (design review, finding 26).
 WIRING_NETS := --net vctat=150 --net xdet_vdet=50 --net IBIAS --net xdet_rx --net xdet_loout --net xdet_looutb
 
-layout: build/layout/kh_zone.gds
-	signoff extract signoff/kh_zone.toml
-	$(PYTHON) layout/kh_zone_wiring.py build/extracted/kh_zone.spice $(WIRING_NETS) --total 1000
+layout: build/extracted/kh_zone.spice
+	$(PYTHON) layout/kh_zone_wiring.py $< $(WIRING_NETS) --total 1000
 
 build/kh_zone_table.tcl: $(ZONE_SCHEMATIC) layout/kh_zone_table.py
 	mkdir -p build
@@ -62,6 +61,18 @@ build/layout/kh_zone.gds: build/kh_zone_table.tcl layout/kh_zone.tcl
 	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/kh_zone.tcl < /dev/null > build/kh_zone.magic.log 2>&1
 	@grep '^kh_zone: ' build/kh_zone.magic.log && test -s $@ || { tail -20 build/kh_zone.magic.log; exit 1; }
+
+# EXTRACTED ZONE CORE
+# Magic's extraction drops the npn13G2 instance parameter selft=0, so the core would simulate with
+# self-heating. Both configurations sign off this copy, with selft=0 put back. signoff extract
+# refuses a configuration whose extracted netlist does not exist yet, hence the empty zone_netlist.
+extracted: build/kh_zone_extracted.spice
+
+build/extracted/kh_zone.spice: build/layout/kh_zone.gds $(ZONE_SCHEMATIC)
+	signoff extract -D zone_netlist= --out build/extract-kh_zone signoff/kh_zone.toml kh_zone
+
+build/kh_zone_extracted.spice: build/extracted/kh_zone.spice scripts/npn_selft.py
+	$(PYTHON) scripts/npn_selft.py $< -o $@
 
 # Committed picture of the layout; needs KLayout's Python module.
 layout-png: build/layout/kh_zone.gds layout/kh_zone_png.py
@@ -86,7 +97,7 @@ test: $(CONTROLLER)
 # while alone beside four other simulations it took 7.7 minutes at typical (signoff sim).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-check: test layout antenna
+check: test layout extracted antenna
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
@@ -107,4 +118,4 @@ output-stage:
 	$(PYTHON) scripts/output_stage.py --jobs 2 --folder $(OUTPUT_STAGE_RUNS)
 
 clean:
-	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout build/antenna
+	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout build/antenna build/extracted build/kh_zone_extracted.spice

@@ -61,61 +61,148 @@ XZONE IZONE L4 L3 L2 L1 L0 H4 H3 H2 H1 H0 TL TH PD WARM HOT PD VDD 0 kh_zone
 CWARM WARM 0 3f
 CHOT HOT 0 3f
 
+* HYSTERESIS BRANCHES
+* A dc sweep cannot follow the snap at a trip, so each trip is read on a static branch of the
+* hysteresis. The branches are set through nets, which keep their names in an extracted core, where
+* the devices are renumbered. The switches below are bench settings, static within an analysis and
+* set between analyses by their control sources like the test and code sources; with every control
+* at 0 the core is as drawn, and none of them stands between blocks in operation. VHOLD holds LOOUTB
+* and HIOUTB low through 10 kOhm, so the hysteresis switches stay open (warm branch). VSHORT shorts
+* the hysteresis segments through 1 Ohm, as those switches do while cold (cold branch, with VHOLD
+* on as well). VFORCE drives LOOUT and HIOUT from VSTAGE for the output stages' own sweep.
+VHOLD HOLD 0 0
+VSHORT SHORT 0 0
+VFORCE FORCE 0 0
+VSTAGE STAGE 0 0.3
+VHOLDLO HOLDLO 0 0
+VHOLDHI HOLDHI 0 0
+SLOHOLD xzone.xdet.looutb HOLDLO HOLD 0 benchsw
+SHIHOLD xzone.xdet.hioutb HOLDHI HOLD 0 benchsw
+SLOSHORT xzone.xdet.lon15 xzone.xdet.lon18 SHORT 0 shortsw
+SHISHORT xzone.xdet.hin19 xzone.xdet.hin22 SHORT 0 shortsw
+SLOFORCE xzone.xdet.loout STAGE FORCE 0 benchsw
+SHIFORCE xzone.xdet.hiout STAGE FORCE 0 benchsw
+.model benchsw sw vt=0.5 vh=0 ron=10k roff=1e15
+.model shortsw sw vt=0.5 vh=0 ron=1 roff=1e15
+
 * SOLVER
 * Newton from the first guess alone never converges on this netlist, so every operating point goes
-* straight to gmin stepping. Next to a trip a dc sweep point can need more than the default 50 Newton
-* iterations (cold branch at slow), so itl2 is 500. ngspice's transient fallback stays as the last
-* resort: with it switched off, sweeps of some mismatch samples stop at a trip, where gmin and source
-* stepping fail from the point before and a fresh operating point fails too. itl1 stays at its
-* default: at 500 it made each operating point that still fails cost five times as long, up to 14
-* minutes a run at skew_fs (doc/failures.rst).
-.option noopiter itl2=500
+* straight to gmin stepping. itl2 bounds every gmin step as well as each sweep point, and most of an
+* operating point's iterations are gmin steps that run into it: at 100 instead of 500 the runs took
+* about 30 % less, with the same figures to every printed digit and no transient fallback (typical,
+* slow and skew_fs nominal, eight samples at fast and skew_fs). At 500 it was needed while WARM and
+* HOT still swung within the sweeps. itl1 stays at its default: at 500 it made each operating point
+* that still fails cost five times as long (doc/failures.rst).
+.option noopiter itl2=100
 .nodeset v(xzone.vctat)=0.55 v(xzone.xdet.vdet)=0.85 v(xzone.xdet.rx)=0.52
 
 .control
-save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
+* Inner nets go by their schematic names. signoff writes them as the extracted core's own
+* (xzone.xdet_loout) in this section too, and a net missing from the core stops the run with
+* ngspice's "no such vector", so no figure is printed.
+save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) v(xzone.xdet.loout) v(xzone.xdet.hiout) i(vsup) i(vholdhi)
 set ok = 1
-
-* NETLIST CHECK
-* The hysteresis branches alter devices by their schematic names. Where the zone core comes from
-* an extraction with other names the run stops here, with no figures.
-let found = 0
-let found = @n.xzone.xdet.xlosh.nsg13_lv_nmos[w]
-if found = 0
-  echo "criteria: the zone core has no device xzone.xdet.xlosh, so the hysteresis branches cannot be set"
-  quit
-end
 
 * MISMATCH SAMPLES
 * A mismatch sample draws a threshold offset for every device. It needs only the searches and the
 * trimmed trips at the nominal supply, so the untrimmed, supply and end-code sweeps are left out.
-let offset = @n.xzone.xdet.xlon1.nsg13_lv_nmos[delvto]
+* kh_bias stays a schematic in every configuration, so its reference device tells a sample apart.
+let offset = @n.xbias.xmref.nsg13_lv_nmos[delvto]
 set sample = 0
 if abs(offset) > 0
   set sample = 1
 end
 
+* STAGE THRESHOLDS
+* With the stage outputs held, WARM and HOT no longer switch, so every trip is read where LOOUT or
+* HIOUT crosses its output stage's threshold. That threshold comes from the stage's own sweep: LOOUT
+* and HIOUT driven from VSTAGE in 2 mV steps, the threshold being the input at which WARM or HOT
+* crosses half the supply. It holds for every analysis of the run, because the stage sees the
+* inverter through its input gates alone and runs on the same IZONE and VDD, in the same corner and
+* sample. Holding the stage output moves LOOUT and HIOUT by less than 0.1 mV through the gates'
+* leakage. The threshold falls by about 1.3 mV/K, nearly linearly, so it is swept at 27 C (the
+* searches) and 60 C and taken on the line through both. From 0 to 75 C the line stays within
+* 2.5 mV of sweeps every 5 C (typical), which moves a trip by at most 0.12 C where LOOUT crosses
+* slowest (20 mV/K). thr holds supply (nominal, 1.08, 1.32 V), then temperature (27, 60 C), then
+* output (WARM, HOT), after a leading 0.
+set thr = ( 0 )
+set vnom = 0
+foreach run 2 3 4
+  set skip = 0
+  if $sample = 1
+    if $run <> 2
+      set skip = 1
+    end
+  end
+  if $skip = 0
+    foreach at 27 60
+      alter vforce dc = 1
+      alter vhold dc = 0
+      alter vshort dc = 0
+      if $run = 3
+        alter vsup dc = 1.08
+        alter vsupb dc = 1.08
+      end
+      if $run = 4
+        alter vsup dc = 1.32
+        alter vsupb dc = 1.32
+      end
+      dc vstage 0.05 0.65 0.002 temp $at $at 1
+      if $run = 2
+        let w = v(vdd)[0]
+        set vnom = "$&w"
+      end
+      foreach out 1 2
+        if $out = 1
+          let d = v(warm) - v(half)
+        else
+          let d = v(hot) - v(half)
+        end
+        let n = length(d)
+        let k = 1
+        let x = -1
+        while k < n
+          if d[k] >= 0
+            if d[k-1] < 0
+              let x = k - 1 + d[k-1]/(d[k-1] - d[k])
+              break
+            end
+          end
+          let k = k + 1
+        end
+        if x < 0
+          echo "criteria: output stage $out did not switch between 0.05 and 0.65 V at $at C (sweep $run)"
+          quit
+        end
+        let w = 0.05 + 0.002*x
+        set thr = ( $thr "$&w" )
+      end
+    end
+  end
+end
+
 * HYSTERESIS BRANCHES
-* A dc sweep cannot follow the snap at a trip, so each trip is read on its static branch, with the
-* hysteresis switch scaled to nothing. The warm branch keeps the hysteresis segments in the chain and
-* gives the falling trip and the searches. The cold branch turns those segments into 10/1 um devices
-* (a short, without the gate leakage a larger multiplier would add to VCTAT) and gives the rising trip.
-* Every analysis starts from a reset netlist. Started from the last solution, the CTAT and rail diodes
-* can settle 30 to 50 mV away from a fresh operating point at the same temperature and supply.
+* The warm branch holds the stage outputs low and keeps the hysteresis segments in the chain, and
+* gives the falling trip and the searches. The cold branch shorts those segments and gives the
+* rising trip. Each analysis sets every bench control itself and none resets the netlist, which
+* cost 0.6 s a time. Every operating point goes straight to gmin stepping, which starts from
+* 10 mS on every node and so forgets the last solution: without the resets the figures of the five
+* nominal runs and eight samples at fast and skew_fs stayed the same to every printed digit.
 
 * SEARCHES
 * Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). A search keeps the first
 * code position that drops the output at 27 C, as the stepwise search on the chip finds it, and ends
 * when it holds two neighbouring positions, the upper one low and the lower one high. A position is
-* tried with a dc sweep of temperature in 1 C steps that starts at 67 C, above the trips it looks for,
-* and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
-* transient fallback at skew_fs, and sweeps in 2 or 4 C steps stopped at a flip or landed on false
-* states of the npn diodes, with VCTAT 2 mV off and the output no longer monotonic in the code
-* (doc/failures.rst). The middle position is tried first and swept on to 7 C; its trip predicts
-* the flip position from the trip's move a position in the search modes at tt, 1.3 C in TEST_LO and
-* 0.6 C in TEST_HI (three CTAT units, a steeper VCTAT). From there the search walks by one position,
-* doubling the walk while the output stays on the same side, and bisects once the flip is bracketed.
-* The prediction only orders the sweeps; the result is the bracketed flip.
+* tried with a dc sweep of temperature in 0.5 C steps from 67 C, above the trips it looks for, to
+* 7 C, and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
+* transient fallback at skew_fs, sweeps in 2 or 4 C steps stopped at a flip or landed on false
+* states of the npn diodes, with VCTAT 2 mV off and the output no longer monotonic in the code, and
+* with the stage outputs held a 1 C step still failed next to the low flip in the nominal skew_fs
+* run (doc/failures.rst). The middle position is tried first. Each sweep's trip predicts the flip
+* position, from the trip's move a position measured between the last two sweeps, or at first from
+* its value in the search modes at tt (1.3 C in TEST_LO, 0.6 C in TEST_HI, where three CTAT units
+* give a steeper VCTAT). A sweep without a trip between 65 and 7 C bisects instead. The prediction
+* only orders the sweeps; the result is the bracketed flip.
 set pos1 = 15
 set pos2 = 15
 set vtest1 = 0
@@ -124,101 +211,92 @@ foreach crit 1 2
   set lo = -1
   set hi = 31
   set p = 15
-  set phase = 0
-  set jump = 1
-  set side = 0
   set tries = 0
-  set slope = 1.3
+  set slope0 = 1.3
   if $crit = 2
-    set slope = 0.6
+    set slope0 = 0.6
   end
+  set slope = $slope0
+  set plast = -1
+  set tlast = 0
+  let w = 1 + $crit
+  set i27 = "$&w"
+  let w = 3 + $crit
+  set i60 = "$&w"
   repeat 12
     let w = $tries + 1
     set tries = "$&w"
-    reset
-    alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-    alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+    alter vforce dc = 0
+    alter vhold dc = 1
+    alter vshort dc = 0
+    alter vsup dc = $vnom
+    alter vsupb dc = $vnom
+    alter vclo dc = 15
+    alter vchi dc = 15
     if $crit = 1
       alter etl gain = 1
+      alter eth gain = 0
       alter vclo dc = $p
     else
+      alter etl gain = 0
       alter eth gain = 1
       alter vchi dc = $p
     end
-    if $phase = 0
-      dc temp 67 7 -1
-      set at27 = 40
-      set points = 61
-    else
-      dc temp 67 27 -1
-      set at27 = 40
-      set points = 41
-    end
+    dc temp 67 7 -0.5
     if $crit = 1
-      let d = v(warm) - v(half)
+      let d = v(xzone.xdet.loout)
     else
-      let d = v(hot) - v(half)
+      let d = v(xzone.xdet.hiout)
     end
-    let vc = v(xzone.vctat)
     let n = length(d)
-    if n < $points
+    let tv = 67 - 0.5*vector(n)
+    let d = d - $thr[$i27] - ($thr[$i60] - $thr[$i27])*(tv - 27)/33
+    let vc = v(xzone.vctat)
+    if n < 121
       echo "criterion $crit search: the sweep at position $p stopped early"
       set ok = 0
       break
     end
-    if d[$at27] < 0
+    if d[80] < 0
       set hi = $p
-      let w = vc[$at27]
+      let w = vc[80]
       set vtest$crit = "$&w"
-      set now = -1
     else
       set lo = $p
-      set now = 1
     end
     let w = $hi - $lo
     if w < 1.5
       break
     end
 
-* Next position, kept strictly inside the bracket.
-    if $phase = 0
-      let k = 5
-      let x = -1
-      while k < n
-        if d[k] < 0
-          if d[k-1] >= 0
-            let x = k - 1 + d[k-1]/(d[k-1] - d[k])
-            break
+* Next position, kept strictly inside the bracket
+    let k = 5
+    let x = -1
+    while k < n
+      if d[k] < 0
+        if d[k-1] >= 0
+          let x = k - 1 + d[k-1]/(d[k-1] - d[k])
+          break
+        end
+      end
+      let k = k + 1
+    end
+    if x >= 0
+      let t = 67 - 0.5*x
+      if $plast >= 0
+        let w = (t - $tlast)/($p - $plast)
+        if w > $slope0/3
+          if w < 3*$slope0
+            set slope = "$&w"
           end
         end
-        let k = k + 1
       end
-      if x >= 0
-        let q = floor($p + (27 - (67 - x))/$slope) + 1
-        set phase = 1
-      else
-        let q = floor(($lo + $hi)/2)
-        set phase = 2
-      end
-      set now = 0
+      let q = floor($p + (27 - t)/$slope) + 1
+      set plast = $p
+      set tlast = "$&t"
     else
-      if $phase = 1
-        let w = $side*$now
-        if w > 0
-          let w = 2*$jump
-          set jump = "$&w"
-        end
-        if w < 0
-          set phase = 2
-        end
-      end
-      if $phase = 1
-        let q = $p + $now*$jump
-      else
-        let q = floor(($lo + $hi)/2)
-      end
+      let q = floor(($lo + $hi)/2)
     end
-    set side = $now
     if q < $lo + 1
       let q = $lo + 1
     end
@@ -248,20 +326,18 @@ foreach crit 1 2
   set pos$crit = $hi
   echo "criterion $crit search: position $hi after $tries sweeps"
 end
-let vnom = v(vdd)[$at27]
-set vnom = "$&vnom"
 
 * TRIP POINTS
 * Sweeps: 1 untrimmed (signed, from the falling trip), 2 to 4 trimmed at the nominal supply, 1.08 V
 * and 1.32 V (falling trip only), 7 and 8 at the end codes. Branch 1 is the cold one, 2 the warm one.
-* A sweep runs from hot to cold, each point starting from the one before. A trip is read where the
-* output first falls through half the supply, linearly between the two points around it. Each sweep
-* starts four steps early and those points are not read, because at slow the points just after the
-* first operating point can settle on a false state of the output stage (HOT low for one or two
-* points, then high again). The error rows rest on sweep 2 in 0.25 C steps (0.5 C steps for a
-* mismatch sample, which halves its cost; a trip is then read to 0.25 C), the supply sweeps on
-* 0.5 C steps. A mismatch sample starts at 75 C as well: its high rising trip can lie above 65 C
-* (68.25 C in one skew_sf sample). The untrimmed and end-code sweeps take 4 C steps, and the step
+* A sweep runs from hot to cold, each point starting from the one before. A trip is read where
+* LOOUT or HIOUT first falls through its stage threshold, linearly between the two points around it.
+* Each sweep starts four steps early and those points are not read: at slow, before the stage
+* outputs were held, the points just after the first operating point settled on a false state of
+* the output stage (HOT low for one or two points, then high again). The error rows rest on sweep 2
+* in 0.25 C steps (0.5 C steps for a mismatch sample, which halves its cost; a trip is then read to
+* 0.25 C), the supply sweeps on 0.5 C steps. A mismatch sample starts at 75 C as well, since a high
+* rising trip can lie above 65 C. The untrimmed and end-code sweeps take 4 C steps, and the step
 * figures are the mean code step between the end codes. A branches value of 3 keeps the warm
 * branch alone, 4 skips the sweep.
 foreach run 1 2 3 4 7 8
@@ -269,6 +345,7 @@ foreach run 1 2 3 4 7 8
   set stop = -10
   set step = 0.25
   set supply = $vnom
+  set stage = 1
   set code1 = $pos1
   set code2 = $pos2
   set branches = 2
@@ -282,12 +359,14 @@ foreach run 1 2 3 4 7 8
   end
   if $run = 3
     set supply = 1.08
+    set stage = 2
     set stop = -42
     set step = 0.5
     set branches = 3
   end
   if $run = 4
     set supply = 1.32
+    set stage = 3
     set start = 85
     set step = 0.5
     set branches = 3
@@ -322,42 +401,34 @@ foreach run 1 2 3 4 7 8
       set skip = 1
     end
     if $skip = 0
-      reset
-      save v(warm) v(hot) v(half) v(vdd) v(xzone.vctat) v(xzone.xdet.vdet) i(vsup)
-      alter @n.xzone.xdet.xlosh.nsg13_lv_nmos[mult] = 1e-9
-      alter @n.xzone.xdet.xhish.nsg13_lv_nmos[mult] = 1e-9
+      alter vforce dc = 0
+      alter vhold dc = 1
+      alter vshort dc = 0
+      alter etl gain = 0
+      alter eth gain = 0
+      if $branch = 1
+        alter vshort dc = 1
+      end
       alter vclo dc = $code1
       alter vchi dc = $code2
       alter vsup dc = $supply
       alter vsupb dc = $supply
-      set width = 1e-6
-      set length = 11e-6
-      if $branch = 1
-        set width = 10e-6
-        set length = 1e-6
-      end
-      alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xlon16.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xlon17.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xlon18.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin20.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin20.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin21.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin21.nsg13_lv_nmos[l] = $length
-      alter @n.xzone.xdet.xhin22.nsg13_lv_nmos[w] = $width
-      alter @n.xzone.xdet.xhin22.nsg13_lv_nmos[l] = $length
       let first = $start + 4*$step
       set first = "$&first"
       dc temp $first $stop -$step
       foreach out 1 2
         if $out = 1
-          let d = v(warm) - v(half)
+          let d = v(xzone.xdet.loout)
         else
-          let d = v(hot) - v(half)
+          let d = v(xzone.xdet.hiout)
         end
         let n = length(d)
+        let tv = $first - $step*vector(n)
+        let w = $out + 4*$stage - 3
+        set i27 = "$&w"
+        let w = $out + 4*$stage - 1
+        set i60 = "$&w"
+        let d = d - $thr[$i27] - ($thr[$i60] - $thr[$i27])*(tv - 27)/33
         let k = 5
         let x = -1
         while k < n
@@ -391,7 +462,9 @@ foreach run 1 2 3 4 7 8
           if $sample = 0
             let vd = v(xzone.xdet.vdet)
             let vc = v(xzone.vctat)
-            let is = -i(vsup)*1e6
+* At 27 C HIOUTB is high in operation and draws nothing, while held low it takes the stage's
+* limited current. LOOUTB is low in operation as well as held, and keeps its current.
+            let is = (-i(vsup) - i(vholdhi))*1e6
             let vd10 = vd[4 + (75 - 10)/0.25]
             let vd55 = vd[4 + (75 - 55)/0.25]
             let ctslo = (vc[4 + (75 - 15)/0.25] - vc[4 + (75 - 5)/0.25])/10
