@@ -5,7 +5,13 @@ criteria: one-point trim search at 27 C, then trip points over temperature and s
 VSUP VDD 0 {vdd}
 VSUPB VDDB 0 {vdd}
 EHALF HALF 0 VDD 0 0.5
-BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
+
+* REFERENCE LAW
+* law 0 is the chip's reference, 1 a PTAT current and 2 a flat one, all 100 nA at 27 C.
+.param law=0
+.param law_exp={law < 0.5 ? 1 : 0} law_ptat={abs(law - 1) < 0.5 ? 1 : 0} law_flat={law > 1.5 ? 1 : 0}
+BIREF 0 IREF I=100n*({law_exp}*exp(1581*(1/300.15-1/(temper+273.15)))
++ + {law_ptat}*(temper+273.15)/300.15 + {law_flat})
 
 * BIAS, MID ZONE
 VBON BONS 0 {vdd}

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed by reading before any circuit was drawn, and a second reading
-added the cases R1 to R4. Each line gives the failing case, its severity, what the
+added the cases R1 to R4. A review of the corners build, which read the build and ran it
+again, added findings 25 to 34. Each line gives the failing case, its severity, what the
 design does about it and the test or run that covers it. A covering test marked
 "not built yet" stands in ``signoff/pending`` until it exists.
 
@@ -203,3 +204,53 @@ design does about it and the test or run that covers it. A covering test marked
      - major
      - The header, the rail and the reset-release cell are transistors in the macro bench, and the core's reset comes from that cell through a bridge.
      - ``macro`` at slow prints rail_90_us 0.0016, reset_release_us 0.0096 and first_edge_us 0.138 (exists).
+   * - 25
+     - The criteria testbench altered the hysteresis devices by their schematic names, which an extracted core renumbers, so the extracted criteria rows gave no figures. The extracted npn13G2 lose ``selft=0``.
+     - blocking
+     - The testbench sets each trip's static branch through nets (LOOUTB and HIOUTB held low for the warm branch, the hysteresis segments shorted for the cold one) and reads the trips on LOOUT and HIOUT against each output stage's threshold from its own sweep. ``make extracted`` writes the extraction with ``selft=0`` put back and both configurations simulate it.
+     - ``criteria`` of signoff/kh_zone.toml at the five corners on the extracted core (exists, rows criterion_low and criterion_high). tests/test_npn_selft.py.
+   * - 26
+     - The drawn core was 134,200 um2 for 4,440 um2 of devices, with 5.03 pF of wiring and 44 gates over the antenna ratio.
+     - blocking
+     - Redrawn from shared-diffusion stripes around a VCTAT and VDET spine: chains as poly-column matrices, mirror and legs in common-centroid stripes with dummies, npn units in a centroid grid, each gate's PMOS over its NMOS.
+     - ``make layout`` prints the area and the wiring of each net: 14,661 um2, 915 fF in all, VCTAT 236 fF and VDET 69 fF against 150 and 50 fF (open, ``signoff/pending`` kh_zone_layout). ``make antenna`` runs the kit's antenna deck as part of ``make check`` (clean). DRC, LVS and the planted layout fault in signoff/kh_zone.toml.
+   * - 27
+     - The zone at READY is read before VCTAT has settled, hot at typical where it should be mid.
+     - blocking
+     - Open. Chain segments of equal W/L and smaller area (down to 0.2/2.2 um) settle in time at the three corners, but their threshold moves about twice as far between process corners and the high-criterion search then runs out of codes at slow and finds no flip at fast. A follower driving the chains from a copy of VCTAT had no headroom at 1.08 V and -40 C.
+     - ``macro`` prints zone_at_ready and the VCTAT and VDET errors at the first reading (exists; extracted core: hot, mid expected, -32.6 mV at typical; cold at slow; hot at fast). ``signoff/pending`` zone_at_ready.
+   * - 28
+     - The trimmed criteria follow the reference current's temperature law.
+     - major
+     - Open; no crossing independent of the law to first order is designed yet. The datasheet must state the law the criteria need.
+     - Stretch rows criterion_low_reference_law and criterion_high_reference_law of ``criteria`` with a PTAT (law 1) and a flat (law 2) IREF at the five corners (exist; typical, PTAT: 11.2 and 19.8 C).
+   * - 29
+     - The output stage still sets the trip.
+     - major
+     - Not repeated on the present circuits.
+     - ``make output-stage`` (exists, last run 2026-12-22, ``signoff/pending`` output_stage).
+   * - 30
+     - A transient can end on a state of the npn13G2 diodes that a fresh operating point does not give.
+     - major
+     - The wake-up testbench ends with a fresh operating point at the same conditions and compares.
+     - ``zone_wake`` rows zone_wake_vctat and zone_wake_vdet, at most 1 mV at typical, slow and fast (exist; missed at slow by 18.7 and 15.5 mV on the extracted core, ``signoff/pending``).
+   * - 31
+     - The macro's controller rail returned unloaded, and TRIM_TEST reached the search decode without a synchroniser.
+     - minor
+     - VDDC carries 0.9 pF and 1.5 MOhm in the macro testbench, standing for the transistor core's charge and mean current at typical. The search decode passes through two flip-flops.
+     - ``macro`` prints rail_90_us (exists; 0.0042 us at slow on the extracted core). PD released at swept CLK phases belongs to the controller's own bench (not built yet, ``signoff/pending`` controller_bench).
+   * - 32
+     - CI was over its CPU budget (278 minutes against 180), most of it in the criteria testbench.
+     - major
+     - Criteria testbench without resets, with the stage outputs held, 0.5 C search steps, itl2 at 100 and a flip predicted from every sweep: 30.3 CPU minutes for its 105 runs on the schematic, no transient fallback. The extracted core is simulated with its parallel npn13G2 units merged, which halved a run's time. The power window is one sampling period.
+     - ``time .ci/run`` on a clean clone (README, Results).
+   * - 33
+     - The bias legs drew the cold-zone current in every zone, the idle ones into their dumps.
+     - major
+     - A leg the zone does not use is parked, its drain left floating with both switches open, once the reading agrees with the zone, and runs into its dump again while a new zone is debounced. The controller parks and unparks only from the fourth clock edge after a sample fall to the second after the next rise, since each move kicks the bias line (a source switch tried first broke the wake row by 1.16 us at typical).
+     - ``power`` prints bias_ua, the dumps' current: 0.003 uA at fast in the hot zone (extracted core). zone_edges step rows and zone_live (exist, met at three corners).
+   * - 34
+     - The typical power was not taken in the settled zone.
+     - major
+     - The window is the sampling period from 26 us, after the legs are parked, and the testbench prints the legs' zone over it. The zone at READY is still hot at typical (finding 27), so the window still holds a zone change.
+     - ``power`` prints legs_zone_min and legs_zone_max (exist; 1 and 2 at typical). ``signoff/pending`` power_window.

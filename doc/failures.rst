@@ -873,3 +873,103 @@ Operating-point cost of the criteria testbench (tried, not kept)
    shunt moved the trips by 1.0 to 2.25 C and 0.25 C, and VCTAT by 1.2 and 0.12 mV). None is
    kept. The cost follows the iteration count: an earlier profile of the testbench spent
    93 % of its time loading the devices of the 316-device core.
+
+Zone core on the extracted layout
+---------------------------------
+
+Criteria testbench stopped on the extracted core (fixed)
+   The testbench set each trip's static hysteresis branch by altering the hysteresis
+   devices by their schematic names, and an extracted core renumbers its devices, so it
+   stopped at its netlist check with no figures. Fix: bench switches on nets, static
+   within an analysis, hold LOOUTB and HIOUTB low for the warm branch and short the
+   hysteresis segments lon15 to lon18 and hin19 to hin22 for the cold branch. The trips
+   are read on LOOUT and HIOUT against each output stage's threshold, taken from the
+   stage's own forced sweep at 27 and 60 C. Samples are told apart by the reference
+   device of kh_bias, which stays a schematic. Typical nominal on the schematic gives
+   3.79 and 2.05 C against 3.88 and 2.12 C with the alters.
+
+Extracted npn13G2 with self-heating (fixed)
+   Magic's extraction drops the instance parameter selft=0, and the first operating
+   point printed that the temperature limiting function received NaN. ``make extracted``
+   writes the extraction with selft=0 put back, and both configurations simulate it
+   (``extracted`` key). With self-heating left on every criteria figure agreed within
+   0.0002 C at typical.
+
+Extracted criteria runs twice as slow as the schematic (fixed)
+   A criteria run on the extracted core took about 92 s against about 34 s on the
+   schematic (typical nominal, three runs at once), most of it in the 20 single-emitter
+   npn13G2 units of the rail: dropping the four dummy units alone gave 92 s as well. The
+   simulated netlist merges the parallel units into instances of up to ten emitters, as
+   the schematic groups them, and drops the dummy units with every terminal on one net:
+   53 s a run, figures within 0.01 C.
+   A merged instance carries one area error for all its emitters, as the schematic's
+   instances do, so the mismatch runs overstate the npn spread.
+
+Drawn core wiring over its net budgets (open)
+   The redrawn core (14,661 um2, 915 fF of wiring in all) still carries 236 fF on VCTAT
+   and 69 fF on VDET against 150 and 50 fF. Magic's extraction rules count about 96 fF of
+   the chains' 1,100 um2 of gate as wiring on VCTAT, and the legs' VCTAT gates couple
+   about 30 fF to their VDET well; halving the leg width brought that only to 26 fF.
+   Chain segments of 0.3/3.3 um give 124 fF on VCTAT on a copy, but narrow chains break
+   the criteria search (next entry).
+
+Zone core wake-up
+-----------------
+
+Wake-up read from a 13 pF VCTAT (open)
+   The chains' 1,100 um2 of gate on VCTAT, fed by the CTAT units at about half of IZONE
+   (14.5 nA at ss/1.08 V/-40 C), give C x UT / I of about 20 us at slow and 6 us at
+   typical, against 5 us between the end of the wake aid and the first reading. After
+   the aid the chains' gate charge and the coupling from VDET pull VCTAT below its
+   settled value, so at the first reading it is 40 mV low at typical (zone hot, where
+   it should be mid) and 80 mV low at slow (schematic, zone_wake). Tried, none kept:
+
+   - Chain segments of equal W/L and smaller area, from 0.5/5.5 to 0.15/1.65 um, settle
+     in time (0.2/2.2 um: under 0.5 mV at the three corners, zone cold, mid and hot).
+     Their threshold moves twice as far between the process corners (tt to ss +69 mV at
+     0.2/2.2 um against +35 mV at 1/11 um), so the untrimmed high trip falls to -13 to
+     -21 C at slow, where the high search ends at code +15, and at fast it finds no
+     flip at the first code.
+   - TEST_HI keeping 2 of the 14 units: fast mended (high error 2.9 C), typical broken
+     (code +9, 11.4 C).
+   - Twice the CTAT current with 0.4/4.4 um segments: 3.9 mV at the first reading at
+     slow, read two cycles later 1.7 mV, with the search problems above.
+   - An NMOS and a PMOS follower driving the chains from a copy of VCTAT: neither had
+     the headroom at 1.08 V and -40 C.
+
+TEST_HI ratio leans on the chains' gate leakage (open)
+   The 1/11 um chains draw about 2 nA of the 14.5 nA CTAT current at slow, and VCTAT
+   settles 2.9 mV lower than with 0.2/2.2 um chains. The TEST_HI ratio was set on the
+   present chains, so a high search with narrow chains loses that leakage as well.
+
+Macro probes under kayak_hold named no net (fixed)
+   signoff rewrites an inner name such as xzone.xdet.vdet only where the zone core is an
+   instance of the deck itself. Under kayak_hold (xdut.xzone.xdet.vdet) the macro's VDET
+   probe met no net on the extracted core and read 0 V through the node shunt. The probe
+   now sums both names, and the macro figures stop when a probe reads under 0.2 V.
+
+Wire estimates refused by the drawn core's LVS (fixed)
+   The estimated wire loads of the compact drawing were first put in kh_ctat and
+   kh_detector, and LVS of the drawn core refused them as ideal elements. They sat in a
+   copy of kh_zone while the macro benches simulated the schematic, and went with it
+   once kayak_hold.toml gave kh_zone its layout.
+
+Bias legs
+---------
+
+Idle legs drew the cold-zone current (fixed)
+   An idle leg ran into a dump at VDD, so the legs drew 12 x IREF in every zone: 1.24 uA
+   at typical in the hot zone and 3.03 uA at fast, about 4 uW of the 13.08 uW there.
+   A source switch on each idle leg, opened by the controller as soon as the reading
+   agreed with the zone, kicked the bias line when it opened at READY: VOUT moved by
+   +2.1 and -0.8 mV and settled 1.16 us after READY (wake_ready_settled missed at
+   typical). Leaving the idle drain floating with both switches open, at the same
+   moment, still gave 1.35 us. Fix: the controller parks and unparks the legs only from
+   the fourth clock edge after a sample fall to the second after the next rise, after
+   the SAR has taken the held value, and a parked leg's drain floats. At fast the dumps
+   now draw 0.003 uA and the power is 9.39 uW (extracted zone core, 2026-12-23).
+
+Power testbench that printed nothing (not repeated)
+   Two power runs started together in one work tree stopped right after their first
+   operating point with no figure and no message. The same decks run again one at a
+   time gave their figures; the cause was not found.

@@ -12,35 +12,47 @@ stage and a NOR with PD to WARM or HOT.
 Crossing voltage
 ----------------
 
-Every PMOS unit is 1/4 um and every NMOS segment 1/11 um, so an inverter of Np units
-over a chain of Ns segments has, in strong inversion,
+At the trip the PMOS legs run in weak inversion and the NMOS chain in strong inversion.
+Every PMOS unit is 1/4 um and every NMOS segment 1/11 um. The Np legs of an inverter,
+with their gates on VCTAT and their sources and wells on VDET, carry
 
 .. math::
 
-   k = \sqrt{\frac{\beta_p}{\beta_n}}
-     = \sqrt{\frac{\mu_p}{\mu_n}\cdot\frac{N_p}{4}\cdot 11\,N_s}
+   I_P = N_p\,I_{0p}\,\exp\frac{V_{DET} - V_{CTAT} - |V_{Tp}|}{n_p U_T}
 
-   V_X = V_{DET} - |V_{Tp}| - \frac{V_{DET} - |V_{Tp}| - V_{Tn}}{1 + k}
-
-The rail is a diode of four of the same PMOS units in parallel over two npn13G2 of ten
-emitters each, fed from an IZONE copy, so VDET = V_RX + abs(VTp) + V_ov,d, with V_RX the npn
-diode voltage and V_ov,d the overdrive of the rail diode. Then
+The rail is a diode of four of the same PMOS units over two npn13G2 of ten emitters
+each, fed from an IZONE copy, so the diode's gate-source voltage is
+abs(VTp) + n_p UT ln(IZONE / 4 I_0p) above the npn diode voltage V_RX. Put into I_P,
+abs(VTp) and I_0p drop out:
 
 .. math::
 
-   V_X = V_{RX} + V_{ov,d} - \frac{V_{RX} + V_{ov,d} - V_{Tn}}{1 + k}
+   I_P = \frac{N_p}{4}\,I_{ZONE}\,\exp\frac{V_{RX} - V_{CTAT}}{n_p U_T}
 
-and abs(VTp) drops out. VTn is left with the weight 1/(1+k), the NMOS threshold error
-term. A chain has always-on segments (15 low, 19 high), three hysteresis segments that
-are shorted while the output reads cold, fifteen extra segments that a negative code
-opens one a step and fifteen base segments that a positive code shorts one a step. At
-the typical codes (low -3, high -2, see the figures) the warm branch has Ns = 36 and 39.
-Taking the electron-to-hole mobility ratio as about 3.3, k is then about 26 for the low
-inverter and about 8 for the high one. A VTn shift of 40 mV between process corners
-moves the low crossing by 1.5 mV and the high one by 4.4 mV, that is 0.7 C and 2.7 C at
-the net slopes below. The trim is sized from the simulated spread, which is larger: the
-PMOS units run in moderate inversion at the crossing, and their overdrive differs from
-the rail diode's, which the square law above leaves out.
+A chain of Ns segments in series is one device of 1/(11 Ns) um, in strong inversion,
+carrying I_N = beta_n (V_CTAT - V_Tn)^2 / (2 n_n 11 N_s). The output crosses the stage's
+threshold where the two currents are equal:
+
+.. math::
+
+   V_X = V_{RX} - n_p U_T \ln\frac{4\,I_N(V_X)}{N_p\,I_{ZONE}}
+
+So the crossing lies under the rail's npn voltage by n_p UT times the logarithm of the
+chain current over the legs' share of IZONE. VTn enters only through that logarithm,
+with the weight 2 n_p UT / (V_X - V_Tn + 2 n_p UT), about 0.2 at an overdrive of
+0.3 V; this is the NMOS threshold error term. IZONE enters directly, so the crossing
+follows the reference current's temperature law, which a one-point trim cannot take
+out (design review, finding 28; the stretch rows criterion_low_reference_law and
+criterion_high_reference_law).
+
+A chain has always-on segments (15 low, 19 high), three hysteresis segments that are
+shorted while the output reads cold, fifteen extra segments that a negative code opens
+one a step and fifteen base segments that a positive code shorts one a step. A code
+step changes Ns by one. In weak inversion that would move the crossing by about
+n_p UT / Ns, under 1 mV for the low inverter at Ns = 36. The simulated step is about
+2.3 mV (1.07 C at a net slope of -2.15 mV/K), because the legs run near moderate
+inversion at the crossing, where their current rises more slowly with the gate voltage
+than the exponential above.
 
 Figures
 -------

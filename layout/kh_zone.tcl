@@ -831,10 +831,18 @@ dict for {net trunk} $trunks {
 }
 
 # PORTS
-# Every port is labelled on its trunk, numbered in the order of the .subckt line.
+# Every port is labelled on its trunk, numbered in the order of the .subckt line. A port
+# that no device of the schematic uses gets a lone pad under the cell.
+select top cell
+lassign [box values] bx1 by1 bx2 by2
 set index 0
 foreach net $ports {
     incr index
+    if {![dict exists $trunks $net]} {
+        set px [expr {$bx1 + 2.0 * $index}]
+        rect metal4 [expr {$px - 0.5}] [expr {$by1 - 3.0}] [expr {$px + 0.5}] [expr {$by1 - 2.0}]
+        dict set trunks $net [list $px [expr {$by1 - 3.0}] [expr {$by1 - 2.5}]]
+    }
     lassign [dict get $trunks $net] tx lo hi
     box values [grid $tx] [grid $hi] [grid $tx] [grid $hi]
     label $net c metal4

@@ -58,3 +58,23 @@ def test_command_line_writes_the_netlist(tmp_path):
                             capture_output=True, text=True, check=True)
     assert "2 npn13G2 instances" in result.stdout
     assert output.read_text().count(" selft=0") == 2
+
+
+def test_parallel_units_merge_into_ten_emitter_instances():
+    units = "".join(f"X{n} rx rx VSS VSS npn13g2 nx=1\n" for n in range(10, 22))
+    text, count = npn_selft.restore(".subckt a rx\n" + units + "X30 ct ct VSS VSS npn13g2 nx=2\n"
+                                    "X31 ct ct VSS VSS npn13g2 nx=1\n.ends a\n")
+    lines = text.splitlines()
+    assert count == 3
+    assert lines[1] == "X10 rx rx VSS VSS npn13g2 nx=10 selft=0"
+    assert lines[2] == "X10_1 rx rx VSS VSS npn13g2 nx=2 selft=0"
+    assert lines[3] == "X30 ct ct VSS VSS npn13g2 nx=3 selft=0"
+    assert len(lines) == 5
+
+
+def test_shorted_dummy_units_are_dropped_and_other_nets_kept_apart():
+    text, count = npn_selft.restore(".subckt a rx\nX1 VSS VSS VSS VSS npn13g2 nx=1\n"
+                                    "X2 rx rx VSS VSS npn13g2 nx=1\nX3 ry ry VSS VSS npn13g2 nx=1\n.ends a\n")
+    assert count == 2
+    assert text.splitlines()[1:3] == ["X2 rx rx VSS VSS npn13g2 nx=1 selft=0",
+                                      "X3 ry ry VSS VSS npn13g2 nx=1 selft=0"]
