@@ -57,7 +57,10 @@ than the exponential above.
 Figures
 -------
 
-All figures are from the schematic, printed by the criteria testbench
+The errors after the trim on the extracted core, from the clean-clone CI run of
+2026-12-23 at fd4061f, are in the README. They lie within 0.1 C of the table's, but
+for the high criterion at skew_fs (1.98 against 2.85 C). The table below is from the schematic, with the earlier criteria testbench.
+All figures in it are from the schematic, printed by the criteria testbench
 (``signoff sim signoff/kayak_hold.toml criteria --corner C --samples 20``, runs of
 2026-12-23) at 27 C and 1.2 V after the one-point trim, from the run without mismatch
 at each corner. VDET is also printed at 1.08 V/-40 C and 1.32 V/85 C, where the rail is
@@ -156,26 +159,26 @@ legs then pull it below, so it settles from below and the detector reads warm.
 The zone_wake testbench (signoff/kayak_hold.toml) wakes kh_bias and kh_zone with the
 controller's PRECHARGE timing, reads VCTAT and VDET at the first reading and at the end
 of a 100 us run, and compares the end with a fresh operating point at the same
-conditions. The zone core it simulates is circuits/kh_zone_wires.spice, which carries
-the wire loads expected of the compact drawing: 150 fF on VCTAT, 50 fF on VDET and 10 fF
-on each output stage's supply and output. Figures of the present core (schematic,
-``signoff sim signoff/kayak_hold.toml zone_wake --corner C``, 2026-12-23):
+conditions. It simulates the drawn core, extracted. Figures of the clean-clone CI run
+of 2026-12-23 at fd4061f (extracted core):
 
 ====================================  ===========  ===========  ===========
 Figure                                typical      slow         fast
 ====================================  ===========  ===========  ===========
-VCTAT at the first reading (mV)       -40.3        -79.5        -16.2
-VDET at the first reading (mV)        +20.6        -70.5        +18.3
-Zone read (0 cold, 2 hot)             2            0            2
-VCTAT, end against operating point    0.034 mV     19.1 mV      0.00003 mV
-VDET, end against operating point     0.004 mV     15.9 mV      0.0001 mV
+VCTAT at the first reading (mV)       -39.9        -75.1        -16.1
+VDET at the first reading (mV)        +20.6        -66.3        +18.3
+Zone read (0 cold, 2 hot)             2            2            2
+VCTAT, end against operating point    0.035 mV     18.7 mV      0.0002 mV
+VDET, end against operating point     0.005 mV     15.5 mV      0.0003 mV
 ====================================  ===========  ===========  ===========
 
 At slow VCTAT is still 19 mV under its operating point 100 us after PD falls, which the
-project rows zone_wake_vctat and zone_wake_vdet (at most 1 mV) catch. The same testbench
-on the present drawn core (scratch configuration with kh_zone's layout key) gives -35.0
-and +20.7 mV at the first reading at typical. In the macro testbench the zone at READY is
-cold at slow and hot at typical (schematic), where typical should read mid.
+project rows zone_wake_vctat and zone_wake_vdet (at most 1 mV) catch. In the macro
+testbench of the same run the zone at READY is cold at slow, with VCTAT within 1.2 mV
+of its value at the end of the run, which itself lies under the operating point, and
+hot at typical and fast, where typical should read mid (VCTAT 32.6 mV low at the first
+reading). The schematic core, with 150 fF on VCTAT and 50 fF on VDET as estimates,
+gave -40.3 and -79.5 mV at the first reading at typical and slow.
 
 Cutting the chains' gate area at equal W/L keeps the crossing to first order and makes
 the wake-up fast: with 0.2/2.2 um segments every figure above stays under 0.5 mV and the

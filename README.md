@@ -20,51 +20,60 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 at commit 6a5d85e
-(`.ci/run`, `signoff run` on both configurations; it passed, with the rows listed in
-`signoff/pending` open). Every row of signoff/kayak_hold.toml simulates the schematic,
-with the controller's synchronous core through its Verilator model in the macro and
-zone_live benches and as transistor-level kit cells in the power and power-down benches.
-The zone core is drawn (signoff/kh_zone.toml: DRC clean, LVS match, capacitance
-extracted), but the macro still simulates its schematic.
+The figures below come from the clean-clone CI run of 2026-12-23 at commit fd4061f
+(`.ci/run` with an empty HOME, `signoff run` on both configurations). It passed in 37
+minutes on eight cores with 129 CPU minutes of user time, under the budget of 180;
+kayak_hold ended SIGNOFF OPEN with only the rows of `signoff/pending` failing, and
+kh_zone ended SIGNOFF PASS. Every bench that holds the zone core simulates its drawn
+layout, extracted (capacitance only, npn13G2 units merged, `make extracted`); kh_sampler,
+kh_ota and kh_bias are schematics with estimated wire loads. The controller's
+synchronous core runs as its Verilator model in the macro and zone_live benches and as
+transistor-level kit cells in the power and power-down benches.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0143 | 0.0156 | 0.0567 |
-| wake, READY after PD falls (us) | < 20 | 18.14 | 18.14 | 18.14 |
+| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0141 | 0.0156 | 0.0477 |
+| wake, READY after PD falls (us) | < 20 | 18.14 | 19.14 | 18.14 |
 | ready_unsettled_us | 0 | 0 | 0 | 0 |
-| zone at READY (0 cold, 2 hot) | | 2 | 0 | 2 |
-| power, two sampling periods after the wake-up (uW) | < 10 at typical | 5.39 | not run | 13.08 (stretch < 15) |
-| powerdown_current at 85 C (uA) | < 0.5 | 0.039 | 0.0067 | 0.219 |
-| noise, estimate from .noise plus kT/C (uV) | < 150 | 124.6 | 104.8 | 143.9 |
+| zone at READY (0 cold, 2 hot) | | 2 (mid expected) | 0 | 2 |
+| power, one sampling period from 26 us (uW) | < 10 at typical | 5.10 | not run | 9.39 (stretch < 15) |
+| dumps of the idle bias legs over that window (uA) | | 1.22 (zone changing) | not run | 0.003 |
+| powerdown_current at 85 C (uA) | < 0.5 | 0.040 | 0.0067 | 0.219 |
+| noise, estimate from .noise plus kT/C (uV) | < 150 | 124.4 | 104.8 | 143.6 |
 | phase margin cold / mid / hot (deg) | > 55 | 79.4 / 72.9 / 72.1 | 74.0 / 71.9 / 72.9 | 75.9 / 68.7 / 68.7 |
-| sampler_pedestal_shift, 30 us against 2.5 us acquisition (mV) | < 0.05 | 0.0021 | 0.0003 | 0.0337 |
-| zone_edges, worst of six cases (mV) | < 0.25 | 0.0287 | 0.0286 | 0.1139 |
-| zone_live at 0 C / -40 C, samples after a live zone change (mV) | < 0.25 | 0.0059 / 0.0238 | 0.0061 / 0.0156 | 0.0009 / 0.0215 |
+| sampler_pedestal_shift (mV) | < 0.05 | 0.0019 | 0.0003 | 0.0336 |
+| zone_edges, worst of six cases (mV) | < 0.25 | 0.0285 | 0.0284 | 0.1126 |
+| zone_live at 0 C / -40 C (mV) | < 0.25 | 0.0038 / 0.0236 | 0.0067 / 0.0158 | 0.0018 / 0.0246 |
+| zone_wake, end against a fresh operating point, VCTAT / VDET (mV) | < 1 | 0.035 / 0.005 | 18.7 / 15.5 | 0.0002 / 0.0003 |
 
-The criteria rows after a one-point trim at 27 C and 1.2 V (limit 8 C) are met on the
-schematic at all five corners in that run, low / high: typical 3.88 / 2.12 C, slow
-2.62 / 4.38 C, fast 6.63 / 2.54 C, skew_sf 4.12 / 3.12 C and skew_fs 3.16 / 1.63 C. Of
-the 100 mismatch samples, 93 give figures; the low error reaches 8.20 C at fast and the
-high error 13.25 C at skew_sf, one sample each, so the mismatch rows stay open. Of the
-seven samples without figures, one found its high flip only at the warmest trim code,
-and six stopped at a flip that ngspice's transient fallback could not pass (five at
-skew_fs, one at slow). The schematic's npn13G2 instances carry one area error for all
-their emitters, which overstates the mismatch (`doc/failures.rst`). The extracted core's criteria rows stay open, because its
-devices carry other names than the schematic's and its npn13G2 lose `selft=0`. The
-off-corner crossings (`make crossings`, `doc/crossings.rst`) met every row and a 2x
-change of the detector's output stage moved the trips by up to 7.3 C
-(`make output-stage`, `doc/output_stage.rst`), both on the circuits of 2026-12-22 and
-not repeated since. The detector's crossing equation and its figures are in
-`doc/zone_core.rst`.
+The criteria after a one-point trim at 27 C and 1.2 V (limit 8 C), low / high, on the
+extracted core: typical 3.79 / 2.05 C, slow 2.66 / 4.80 C, fast 6.63 / 2.53 C, skew_sf
+4.07 / 3.12 C and skew_fs 4.34 / 1.98 C, the same in both configurations. All 100
+mismatch samples give figures. The high criterion meets its row in every sample (up to
+6.24 C at slow), and the low one in every sample but two at fast (up to 8.41 C), so
+criterion_low_mismatch stays open. With IREF following a PTAT law the typical errors
+are 11.2 and 19.8 C (stretch rows criterion_low_reference_law and
+criterion_high_reference_law), so the criteria need the reference's own law.
 
-The controller draws 0.63 uW of the typical power and 1.97 uW at fast. At typical and
-fast the zone at READY is hot, because VCTAT still settles from below when the detector
-is first read, and the debounce moves the zone in operation. Rows still open, and the
-parts not built yet (the Python model, the controller's own bench, reset test and flow,
-two of the planted faults and the datasheet), are listed in `signoff/pending` with
-their reasons. The design failures met so far are in `doc/failures.rst`, and the design
-review in `doc/design_review.rst`.
+The drawn core is 122.0 x 120.2 um (14,661 um2) with 915 fF of extracted wiring, DRC
+clean, LVS matched and clean in the kit's antenna deck (`make layout antenna`). VCTAT
+carries 236 fF and VDET 69 fF against their budgets of 150 and 50 fF. The zone set at
+READY is still hot at typical, because VCTAT is 33 mV low at the first reading, and at
+slow the wake-up leaves VCTAT and VDET 19 and 16 mV under their operating points
+(zone_wake). Both come from the 13 pF of chain gate on VCTAT (`doc/zone_core.rst`,
+`doc/failures.rst`). The typical power window therefore still holds the move from the
+hot to the mid zone, with the idle legs running into their dumps while it is
+debounced; in a settled zone (fast) the dumps draw 0.003 uA. Wall time of each bench in
+that run, summed over its runs with four at once: criteria 37 minutes (115 runs),
+power 33, zone_live 24, macro 17, power-down 5, zone_edges 4, the rest under 2.
+
+The off-corner crossings (`make crossings`, `doc/crossings.rst`) and the output-stage
+strength runs (`make output-stage`, `doc/output_stage.rst`) were made on the circuits
+of 2026-12-22 and are not repeated on the present ones. Rows still open and the parts
+not built yet (the Python model, the controller's own bench, reset test and flow, two
+of the planted faults and the datasheet) are listed in `signoff/pending` with their
+reasons. The design failures are in `doc/failures.rst` and the design review in
+`doc/design_review.rst`.
 
 ## Blocks
 
@@ -72,9 +81,9 @@ review in `doc/design_review.rst`.
 |---|---|
 | kh_sampler | bootstrapped NMOS switch (0.8/0.13 um) with its clock booster, 1 pF boost and 4 pF hold capacitors (cap_cmim) |
 | kh_ota | PMOS-input folded cascode with a slew boost, class-AB output, Cc 2 x 1.1 pF with the zero cancelled, unity-gain follower into 2 pF |
-| kh_bias | IREF diode, legs A (2 x IREF), B (2 x IREF) and C (8 x IREF) steered at their drains, IZONE output (1 x IREF) |
-| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 7.1 and 1/9) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters), and a wake aid that pulls the zone gate line down while PRECHARGE is high |
-| kayak_ctrl | SystemVerilog controller, 15 flip-flops on a rail switched off in power-down, synthesised to sg13g2 cells; its output cells, header and reset release are always transistors in simulation |
+| kh_bias | IREF diode, legs A (2 x IREF), B (2 x IREF) and C (8 x IREF) steered at their drains, IZONE output (1 x IREF); a leg the zone does not use is parked with its drain floating |
+| kh_zone | kh_ctat (npn13G2 diode fed by PMOS units, search ratios 59/14 and 3/14) and kh_detector (rail VDET, two PMOS-skewed inverters with sign-magnitude trims and hysteresis, level shifters), and a wake aid that pulls the zone gate line down while PRECHARGE is high; drawn by `layout/kh_zone.tcl` (122.0 x 120.2 um, picture in `doc/kh_zone_layout.png`) |
+| kayak_ctrl | SystemVerilog controller, 18 flip-flops on a rail switched off in power-down, synthesised to sg13g2 cells; its output cells, header and reset release are always transistors in simulation |
 
 The OTA bias is 2, 4 or 12 x IREF into the OTA (hot, mid, cold), IREF being the chip's
 reference current, 100 nA at 27 C. The benches model it as
@@ -84,16 +93,27 @@ IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the su
 
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
 controller's gate netlist stops with "timestep too small" at CLK edges without them
-(`doc/failures.rst`). The macro testbench runs the controller's synchronous core as
-its Verilator model and took 8.9 to 9.7 minutes a corner in the CI run at 6a5d85e, with
-four simulations at once on eight cores; the power testbench, with every controller
-cell as transistors, 27 minutes at typical and 20 at fast. That CI run took 278 CPU
-minutes, over the budget of 180 (`doc/failures.rst`).
-The power-down and zone_live testbenches add `noopiter`, without which their operating
-points fail at ss, and the criteria testbench resets the netlist before every analysis
-and runs every temperature sweep from the hot end. The kit computes junction areas and perimeters
-from each device's width where the schematic leaves them at zero, and wire loads are
-explicit capacitors marked as estimates.
+(`doc/failures.rst`). The macro and zone_live testbenches run the controller's
+synchronous core as its Verilator model, with the core's capacitance and mean current
+on its switched rail; the power and power-down testbenches run every controller cell as
+transistors. The power-down and zone_live testbenches add `noopiter`, without which
+their operating points fail at ss.
+
+Every bench that holds kh_zone simulates the drawn core. `make extracted` takes
+signoff's extraction of the layout, puts back `selft=0` on the npn13G2 instances
+(Magic drops it), merges the parallel npn13G2 units into instances of up to ten
+emitters as the schematic groups them and drops the shorted dummy units; both
+configurations simulate that netlist (`extracted` key). The merge halves a criteria
+run's time, and a merged instance carries one area error for all its emitters, as in
+the schematic.
+
+The criteria testbench sets the hysteresis branches through nets, with bench switches
+that are static within each analysis, and reads each trip on the inverter output
+against the output stage's threshold from the stage's own sweep. It runs without
+netlist resets and every temperature sweep from the hot end. The kit computes junction
+areas and perimeters from each device's width where the schematic leaves them at zero,
+and the blocks not drawn carry their wire loads as explicit capacitors marked as
+estimates.
 
 ## Running it
 
@@ -101,8 +121,13 @@ Simulate the whole macro at the typical corner and print its figures:
 
     make && signoff sim signoff/kayak_hold.toml macro --corner typical
 
-Run the tests as CI does (build, unit tests, the pending list, then the whole
-sign-off of every configuration in `signoff/`):
+Build the zone core's layout and print its area and the wiring of each net from the
+extraction, and run the kit's antenna deck on it:
+
+    make layout antenna
+
+Run the tests as CI does (build, unit tests, the antenna check, the pending list, then
+the whole sign-off of every configuration in `signoff/`):
 
     make check
 
@@ -111,5 +136,6 @@ machine); it is not part of this repository. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Rows not met yet stand in `signoff/pending`, and a run
 with such rows ends in `SIGNOFF OPEN`.
 
-Other tools: ngspice 45, Yosys with the sg13g2 Liberty files, Icarus Verilog, Python 3
-with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Other tools: ngspice 45 (with Verilator for d_cosim), Yosys with the sg13g2 Liberty
+files, Magic and KLayout with its Python module, Icarus Verilog, Python 3 with NumPy and
+pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
