@@ -14,9 +14,10 @@ BIREF 0 IREF I=100n*exp(1581*(1/300.15-1/(temper+273.15)))
 
 * CONTROLS
 * PD is released at 2 us with SAMPLE high and VIN at 0.1 V; the wake window ends at the
-* SAMPLE fall at 22 us. The controller switches the unused bias legs off 3 to 4 us into
-* that hold, so the window is the sampling period from 26 us, with the 0.5 V level stepped
-* in during the first hold and so the buffer charging the DAC by the whole range.
+* SAMPLE fall at 22 us. The controller parks the unused bias legs during the wake-up and
+* moves a leg after READY only from 3 to 4 us into a hold, so the window is the sampling
+* period from 26 us, with the 0.5 V level stepped in during the first hold and so the
+* buffer charging the DAC by the whole range.
 VPD PD 0 PWL(0 {vdd} 2u {vdd} 2.005u 0)
 VCLK CLK 0 PULSE(0 {vdd} 0.137u 5n 5n 0.495u 1u)
 VSAMPLE SAMPLE 0 PWL(

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading before any circuit was drawn, and a second reading
 added the cases R1 to R4. A review of the corners build, which read the build and ran it
-again, added findings 25 to 34. Each line gives the failing case, its severity, what the
+again, added findings 25 to 34, and a wake-up run with SAMPLE running added finding 35. Each line gives the failing case, its severity, what the
 design does about it and the test or run that covers it. A covering test marked
 "not built yet" stands in ``signoff/pending`` until it exists.
 
@@ -247,10 +247,15 @@ design does about it and the test or run that covers it. A covering test marked
    * - 33
      - The bias legs drew the cold-zone current in every zone, the idle ones into their dumps.
      - major
-     - A leg the zone does not use is parked, its drain left floating with both switches open, once the reading agrees with the zone, and runs into its dump again while a new zone is debounced. The controller parks and unparks only from the fourth clock edge after a sample fall to the second after the next rise, since each move kicks the bias line (a source switch tried first broke the wake row by 1.16 us at typical).
+     - A leg the zone does not use is parked, its drain left floating with both switches open, once the reading agrees with the zone, and runs into its dump again while a new zone is debounced. The wake-up parks on the edge that confirms its reading (finding 35). In operation the controller parks and unparks only from the fourth clock edge after a sample fall to the second after the next rise, since each move kicks the bias line (a source switch tried first broke the wake row by 1.16 us at typical).
      - ``power`` prints bias_ua, the dumps' current: 0.003 uA at fast in the hot zone (extracted core). zone_edges step rows and zone_live (exist, met at three corners).
    * - 34
      - The typical power was not taken in the settled zone.
      - major
      - The window is the sampling period from 26 us, after the legs are parked, and the testbench prints the legs' zone over it. The zone at READY is still hot at typical (finding 27), so the window still holds a zone change.
      - ``power`` prints legs_zone_min and legs_zone_max (exist; 1 and 2 at typical). ``signoff/pending`` power_window.
+   * - 35
+     - With SAMPLE running through the wake-up, the first leg park after READY moved VOUT 5.3 mV at fast.
+     - major
+     - The wake-up parks with its confirmed zone, eight cycles before READY.
+     - ``wake_sampling`` rows (met at slow and fast; typical open with zone_at_ready).

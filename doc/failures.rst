@@ -969,6 +969,39 @@ Idle legs drew the cold-zone current (fixed)
    the SAR has taken the held value, and a parked leg's drain floats. At fast the dumps
    now draw 0.003 uA and the power is 9.39 uW (extracted zone core, 2026-12-23).
 
+Leg moves after READY with SAMPLE running (fixed at slow and fast, open at typical)
+   The macro testbench held SAMPLE high over the whole wake-up, and the controller moves
+   no leg while SAMPLE is high, so the first park came after its window. With SAMPLE
+   at 100 kS/s through the wake-up (wake_sampling) the idle legs were parked on the
+   first allowed edge after READY. The falling drains of legs B and C pull the IREF gate
+   line down by 32 mV, leg A's current into the OTA drops by 46 % for about 0.5 us, and
+   VOUT moved by 5.3 mV at fast. It was back within 0.25 mV only 20.28 us after the
+   release (READY in a hold) and 20.27 us (READY in a track phase). Fix: the wake-up
+   parks the unused legs on the edge that confirms its reading, together with the zone,
+   eight cycles before READY. Slow and fast now show no leg move after READY and stay
+   within 0.01 mV of the late sampling period (wake_sampling, signoff sim, extracted
+   zone core).
+
+   At typical the zone at READY is hot where it should be mid (zone_at_ready). The
+   reading turns mid one cycle after READY, the legs are unparked, B is steered onto the
+   OTA nine cycles later and C is parked again, and VOUT moves by -3.5, -6.9 and +3.7 mV.
+   The output is in the band from 30.21 us (READY in a hold) and 35.21 us (READY in a
+   track phase). Tried, none kept, on the bias, sampler and buffer alone with the
+   same three moves at typical:
+
+   - Switch gates ramped linearly over 1 and 3 us instead of 5 ns: VOUT still moved by
+     up to 6.4 and 5.1 mV, because a switch in weak inversion turns over in a small part
+     of the ramp.
+   - A capacitor of 2, 6 and 20 pF from IOTA to ground (ideal capacitor, to size it
+     first): 4.2, 2.3 and 0.92 mV.
+   - A later wake-up reading, by analysis only: HOT falls 14.19 us after the release,
+     so the earliest move on two agreeing synchronised readings of mid comes on the
+     19th edge with READY, 18.14 us after the release, and VOUT then takes 2.1 us to
+     settle, past 20 us.
+
+   In the hot zone the start of each track phase also differs from the mid zone's by
+   1.0 mV, so the row at typical can be met only once the zone at READY is right.
+
 Power testbench that printed nothing (not repeated)
    Two power runs started together in one work tree stopped right after their first
    operating point with no figure and no message. The same decks run again one at a

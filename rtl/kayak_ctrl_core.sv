@@ -42,7 +42,7 @@ module kayak_ctrl_core (
 
   // READINGS
   // HOT without WARM is taken as hot, the safe side for the OTA's settling.
-  logic read_b_off, read_c_on, read_differs, read_side, sample_edge, search_pins;
+  logic read_b_off, read_c_on, read_differs, read_side, sample_edge, search_pins, confirmed;
 
   assign read_b_off   = hot_sync;
   assign read_c_on    = !hot_sync && !warm_sync;
@@ -50,6 +50,7 @@ module kayak_ctrl_core (
   assign read_side    = zone_b_off ? warm_sync : hot_sync;  // which of the two other zones
   assign sample_edge  = sample_sync != sample_last;
   assign search_pins  = trim_test == 2'b01 || trim_test == 2'b10;
+  assign confirmed    = !ready && count[4:2] == CONFIRM && {read_b_off, read_c_on} == count[1:0];
 
   // NEXT STATE
   // In operation count[4] marks a debounced zone waiting to be applied. Until then
@@ -65,7 +66,7 @@ module kayak_ctrl_core (
 
     if (!ready) begin
       if (count[4:2] == CONFIRM) begin
-        if ({read_b_off, read_c_on} == count[1:0]) begin
+        if (confirmed) begin
           {zone_b_off_next, zone_c_on_next} = count[1:0];
           count_next = OTA_START;
         end else begin
@@ -116,19 +117,23 @@ module kayak_ctrl_core (
       zone_c_on  <= zone_c_on_next;
       ready      <= ready_next;
       count      <= count_next;
-      if (!sample_sync && !sample_last)
-        parked <= ready && !search && !read_differs;
+      if (!ready)
+        parked <= !search && (parked || confirmed);
+      else if (!sample_sync && !sample_last)
+        parked <= !search && !read_differs;
     end
   end
 
   // LEG PARKING
-  // A leg the zone does not use is switched off, its drain left floating, once the
-  // reading has agreed with the zone. It runs into its dump again while a new zone is
-  // debounced, at least eight cycles before it is steered onto the OTA. Both moves kick
-  // the bias line, so they are made only from the fourth clock edge after a sample fall
-  // to the second after the next rise, after the SAR has taken the held value and about
-  // 3 us or more before the next one is held. With SAMPLE held high the legs stay as
-  // they are.
+  // A leg the zone does not use is switched off, its drain left floating. Each park and
+  // unpark kicks the bias line and moves VOUT by some 5 mV for 1 to 2 us. The wake-up
+  // therefore parks on the edge that confirms its reading, with the zone, eight cycles
+  // before ready, so the OTA settles from both together. In operation a leg runs into its
+  // dump again while a new zone is debounced, at least eight cycles before it is steered
+  // onto the OTA, and is parked once the reading agrees again. Those moves are made only
+  // from the fourth clock edge after a sample fall to the second after the next rise,
+  // after the SAR has taken the held value and about 3 us or more before the next one is
+  // held. With SAMPLE held high the legs stay as they are.
   assign leg_b_idle = parked && zone_b_off;
   assign leg_c_idle = parked && !zone_c_on;
 

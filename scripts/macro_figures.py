@@ -31,6 +31,14 @@ LIVE_LEAST = 4
 LIVE_HIGH_FROM_END = 3
 LIVE_LOW_FROM_END = 1
 
+# Wake-up with SAMPLE running and the input constant. VOUT is compared at every instant with
+# its value at the same SAMPLE phase in the last whole sampling period of the run, which must
+# start at least SAMPLING_AFTER_READY_US after READY.
+SAMPLING_REQUIRED = ("time", "v(vout)", "v(ready)", "v(sample)", "v(pd)", "v(zone1)", "v(zone0)",
+                     "v(xdut.b_on)", "v(xdut.b_dump)", "v(xdut.c_on)", "v(xdut.c_dump)")
+SAMPLING_AFTER_READY_US = 20
+PERIOD_TOLERANCE = 0.01
+
 
 class FigureError(Exception):
     pass
@@ -80,6 +88,21 @@ def pd_release(table, vdd):
     return releases[0]
 
 
+def ready_rise(table, vdd, release):
+    rises = [t for t in crossings(table["time"], table["v(ready)"], vdd / 2, rising=True) if t > release]
+    if not rises:
+        raise FigureError("READY never rises")
+    return rises[0]
+
+
+def zone_pins(table, vdd, when):
+    zone = 2 * (value_at(table["time"], table["v(zone1)"], when) > vdd / 2) \
+        + (value_at(table["time"], table["v(zone0)"], when) > vdd / 2)
+    if zone not in ZONES:
+        raise FigureError(f"ZONE reads {zone} at READY, no zone")
+    return zone
+
+
 def wake(table, vdd):
     time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
     release = pd_release(table, vdd)
@@ -125,11 +148,7 @@ def controller_wake(table, vdd, release, ready_at, window_end):
     if len(edges) < READ_EDGE:
         raise FigureError(f"{len(edges)} clock edges after the reset release, {READ_EDGE} needed")
     read = edges[READ_EDGE - 1]
-    after_ready = min(ready_at + 0.1e-6, window_end)
-    zone = 2 * (value_at(time, table["v(zone1)"], after_ready) > vdd / 2) \
-        + (value_at(time, table["v(zone0)"], after_ready) > vdd / 2)
-    if zone not in ZONES:
-        raise FigureError(f"ZONE reads {zone} at READY, no zone")
+    zone = zone_pins(table, vdd, min(ready_at + 0.1e-6, window_end))
     result = {
         "rail_90_us": (rail - release) * 1e6,
         "reset_release_us": (reset - release) * 1e6,
@@ -218,10 +237,7 @@ def leg_zone(table, vdd, when):
 def live_figures(table, vdd):
     time = table["time"]
     release = pd_release(table, vdd)
-    rises = [t for t in crossings(time, table["v(ready)"], vdd / 2, rising=True) if t > release]
-    if not rises:
-        raise FigureError("READY never rises")
-    ready_at = rises[0]
+    ready_at = ready_rise(table, vdd, release)
 
     # TRIM STEP AND LEG SWITCH
     steps = sorted(crossings(time, table["v(test1)"], vdd / 2, rising=False)
@@ -282,19 +298,72 @@ def live_figures(table, vdd):
     return result
 
 
+def sampling_figures(table, vdd):
+    time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
+    release = pd_release(table, vdd)
+    ready_at = ready_rise(table, vdd, release)
+
+    # REFERENCE PERIOD
+    starts = [t for t in crossings(time, table["v(sample)"], vdd / 2, rising=True) if t > release]
+    if len(starts) < 2:
+        raise FigureError(f"SAMPLE rises {len(starts)} times after the release, no sampling period")
+    periods = np.diff(starts)
+    period = float(np.median(periods))
+    if np.any(np.abs(periods - period) > PERIOD_TOLERANCE * period):
+        raise FigureError("SAMPLE is not periodic after the release")
+    whole = [t for t in starts if t + period <= time[-1]]
+    if not whole or whole[-1] < ready_at + SAMPLING_AFTER_READY_US * 1e-6:
+        raise FigureError(f"the last whole sampling period starts less than {SAMPLING_AFTER_READY_US} us "
+                          "after READY")
+    reference = whole[-1]
+
+    # DEVIATION FROM THE SAME PHASE
+    inside = (time > release) & (time < reference)
+    when = time[inside]
+    deviation = vout[inside] - np.interp(reference + np.mod(when - reference, period), time, vout)
+    outside = np.abs(deviation) > SETTLE_BAND_MV * 1e-3
+    settled = float(when[outside][-1]) if outside.any() else release
+    steps = np.diff(time, prepend=time[0])[inside]
+    early = outside & (ready[inside] > vdd / 2)
+    after = when >= ready_at
+
+    zone = zone_pins(table, vdd, ready_at + 0.1e-6)
+    moves = sorted(t for name in ("v(xdut.b_on)", "v(xdut.b_dump)", "v(xdut.c_on)", "v(xdut.c_dump)")
+                   for rising in (True, False) for t in crossings(time, table[name], vdd / 2, rising)
+                   if ready_at < t < reference)
+    result = {
+        "wake_us": (max(ready_at, settled) - release) * 1e6,
+        "ready_us": (ready_at - release) * 1e6,
+        "settled_us": (settled - release) * 1e6,
+        "ready_unsettled_us": float(np.sum(steps[early])) * 1e6,
+        "worst_after_ready_mv": float(np.max(np.abs(deviation[after]))) * 1e3,
+        "ready_in_track": int(value_at(time, table["v(sample)"], ready_at) > vdd / 2),
+        "reference_after_ready_us": (reference - ready_at) * 1e6,
+        "zone_at_ready": zone,
+        "leg_moves_after_ready": len(moves),
+    }
+    if moves:
+        result["first_leg_move_us"] = (moves[0] - release) * 1e6
+    return result
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--live", action="store_true", help="zone change in operation (zone_live testbench)")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--live", action="store_true", help="zone change in operation (zone_live testbench)")
+    mode.add_argument("--sampling", action="store_true", help="wake-up with SAMPLE running (wake_sampling testbench)")
     parser.add_argument("waves", nargs="?")
     args = parser.parse_args(argv[1:])
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    default = "zone_live_waves.txt" if args.live else "macro_waves.txt"
+    default = "zone_live_waves.txt" if args.live else "wake_sampling_waves.txt" if args.sampling else "macro_waves.txt"
     path = args.waves or os.path.join(folder, default)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise FigureError("SIGNOFF_VDD is not set")
     if args.live:
         result = live_figures(read_table(path, LIVE_REQUIRED), vdd)
+    elif args.sampling:
+        result = sampling_figures(read_table(path, SAMPLING_REQUIRED), vdd)
     else:
         result = figures(read_table(path), vdd)
     for name, value in result.items():

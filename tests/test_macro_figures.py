@@ -324,13 +324,18 @@ def test_live_truncated_run_fails():
         mf.live_figures({name: values[keep] for name, values in table.items()}, VDD)
 
 
-def test_live_missing_column_fails(tmp_path):
-    table = synthetic_live()
-    del table["v(test1)"]
-    path = tmp_path / "zone_live_waves.txt"
+@pytest.mark.parametrize("mode", ["live", "sampling"])
+def test_live_and_sampling_missing_column_fails(tmp_path, mode):
+    table, column, required = {
+        "live": (synthetic_live, "v(test1)", mf.LIVE_REQUIRED),
+        "sampling": (synthetic_sampling, "v(xdut.c_dump)", mf.SAMPLING_REQUIRED),
+    }[mode]
+    table = table()
+    del table[column]
+    path = tmp_path / "waves.txt"
     write(table, path)
     with pytest.raises(mf.FigureError):
-        mf.read_table(str(path), mf.LIVE_REQUIRED)
+        mf.read_table(str(path), required)
 
 
 def test_live_round_trip_through_command_line(tmp_path, monkeypatch, capsys):
@@ -347,3 +352,103 @@ def test_probe_without_a_net_fails():
     table["v(vdetp)"] = np.zeros_like(table["time"])
     with pytest.raises(mf.FigureError, match="probe found no net"):
         mf.figures(table, VDD)
+
+
+def synthetic_sampling(first_rise_us=7.25, ready_us=18.14, kicks=(), stop_us=62.5, period_us=10.0):
+    """Wake-up with SAMPLE running: PD released at 5 us, VOUT 2 mV lower in track than in hold,
+    each kick (time in us, size in V) decaying with 0.3 us."""
+    time = np.arange(0, stop_us * 1e-6, STEP)
+    pd = np.where(time < 5e-6, VDD, 0.0)
+    phase = np.mod(time - first_rise_us * 1e-6, period_us * 1e-6)
+    sample = np.where((time >= first_rise_us * 1e-6) & (phase < 2.5e-6), VDD, 0.0)
+    vout = np.where(sample > 0, 0.298, 0.300)
+    vout[time < 5e-6] = 0.0
+    vout = np.convolve(vout, np.full(20, 1 / 20), mode="same")  # 0.2 us edges, as a buffer gives them
+    for at_us, size in kicks:
+        since = time - at_us * 1e-6
+        vout = vout + np.where(since >= 0, size * np.exp(-np.clip(since, 0, None) / 0.3e-6), 0.0)
+    ready = np.where(time >= 5e-6 + ready_us * 1e-6, VDD, 0.0)
+    zone_high = time >= 15.14e-6
+    legs = np.where(time >= 24.14e-6, 0.0, VDD)
+    return {
+        "time": time, "v(vout)": vout, "v(ready)": ready, "v(sample)": sample, "v(pd)": pd,
+        "v(zone1)": np.where(zone_high, VDD, 0.0), "v(zone0)": np.zeros_like(time),
+        "v(xdut.b_on)": np.zeros_like(time), "v(xdut.b_dump)": legs,
+        "v(xdut.c_on)": np.zeros_like(time), "v(xdut.c_dump)": legs,
+    }
+
+
+def test_sampling_clean_wake_is_ready():
+    result = mf.sampling_figures(synthetic_sampling(), VDD)
+    assert result["wake_us"] == pytest.approx(18.14, abs=0.02)
+    assert result["ready_unsettled_us"] == 0
+    assert result["ready_in_track"] == 0
+    assert result["zone_at_ready"] == 2
+    assert result["reference_after_ready_us"] == pytest.approx(47.25 - 23.14, abs=0.02)
+
+
+def test_sampling_kick_after_ready_known_answer():
+    # 5 mV decaying with 0.3 us leaves the 0.25 mV band 0.3 x ln 20 = 0.899 us after the kick
+    result = mf.sampling_figures(synthetic_sampling(kicks=((24.14, 5e-3),)), VDD)
+    assert result["wake_us"] == pytest.approx(19.14 + 0.899, abs=0.02)
+    assert result["settled_us"] == pytest.approx(19.14 + 0.899, abs=0.02)
+    assert result["ready_unsettled_us"] == pytest.approx(0.899, abs=0.02)
+    assert result["worst_after_ready_mv"] == pytest.approx(5.0, abs=0.01)
+    assert result["leg_moves_after_ready"] == 2
+    assert result["first_leg_move_us"] == pytest.approx(19.14, abs=0.02)
+
+
+def test_sampling_kick_sign_does_not_matter():
+    up = mf.sampling_figures(synthetic_sampling(kicks=((24.14, 5e-3),)), VDD)
+    down = mf.sampling_figures(synthetic_sampling(kicks=((24.14, -5e-3),)), VDD)
+    assert down["wake_us"] == pytest.approx(up["wake_us"], abs=1e-6)
+    assert down["worst_after_ready_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_sampling_kick_before_ready_is_the_wake_up():
+    result = mf.sampling_figures(synthetic_sampling(kicks=((15.14, 5e-3),)), VDD)
+    assert result["wake_us"] == pytest.approx(18.14, abs=0.02)
+    assert result["settled_us"] == pytest.approx(10.14 + 0.899, abs=0.02)
+
+
+def test_sampling_track_and_hold_levels_are_not_a_deviation():
+    # VOUT differs by 2 mV between track and hold; only a comparison at the same phase passes
+    result = mf.sampling_figures(synthetic_sampling(first_rise_us=2.25), VDD)
+    assert result["wake_us"] == pytest.approx(18.14, abs=0.02)
+    assert result["ready_in_track"] == 1
+
+
+def test_sampling_largest_kick_wins_in_either_order():
+    first = mf.sampling_figures(synthetic_sampling(kicks=((24.14, 5e-3), (30.0, -2e-3))), VDD)
+    second = mf.sampling_figures(synthetic_sampling(kicks=((24.14, -2e-3), (30.0, 5e-3))), VDD)
+    assert first["worst_after_ready_mv"] == pytest.approx(5.0, abs=0.01)
+    assert second["worst_after_ready_mv"] == pytest.approx(5.0, abs=0.01)
+    # the later kick ends the wake: 0.3 x ln 8 after 30 us for 2 mV, 0.3 x ln 20 for 5 mV
+    assert first["wake_us"] == pytest.approx(25.0 + 0.624, abs=0.02)
+    assert second["wake_us"] == pytest.approx(25.0 + 0.899, abs=0.02)
+
+
+def test_sampling_run_too_short_after_ready_fails():
+    with pytest.raises(mf.FigureError):
+        mf.sampling_figures(synthetic_sampling(stop_us=50.0), VDD)
+
+
+def test_sampling_irregular_sample_fails():
+    table = synthetic_sampling()
+    table["v(sample)"][(table["time"] > 37.5e-6) & (table["time"] < 38.5e-6)] = 0.0
+    with pytest.raises(mf.FigureError):
+        mf.sampling_figures(table, VDD)
+
+
+def test_sampling_ready_that_never_rises_fails():
+    with pytest.raises(mf.FigureError):
+        mf.sampling_figures(synthetic_sampling(ready_us=80.0), VDD)
+
+
+def test_sampling_round_trip_through_command_line(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "wake_sampling_waves.txt"
+    write(synthetic_sampling(kicks=((24.14, 5e-3),)), path)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    mf.main(["macro_figures.py", "--sampling", str(path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wake_us"]) == pytest.approx(20.04, abs=0.02)
