@@ -20,23 +20,23 @@ settling when cold and stops wasting current when hot.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 at commit fd4061f
-(`.ci/run` with an empty HOME, `signoff run` on both configurations). It passed in 37
-minutes on eight cores with 129 CPU minutes of user time, under the budget of 180;
+The figures below come from the clean-clone CI run of 2026-12-24 at commit 01ef70a
+(`.ci/run` with an empty HOME, `signoff run` on both configurations). It passed in 43
+minutes on eight cores with 163 CPU minutes of user time, under the budget of 180;
 kayak_hold ended SIGNOFF OPEN with only the rows of `signoff/pending` failing, and
 kh_zone ended SIGNOFF PASS. Every bench that holds the zone core simulates its drawn
 layout, extracted (capacitance only, npn13G2 units merged, `make extracted`); kh_sampler,
 kh_ota and kh_bias are schematics with estimated wire loads. The controller's
-synchronous core runs as its Verilator model in the macro and zone_live benches and as
-transistor-level kit cells in the power and power-down benches.
+synchronous core runs as its Verilator model in the macro, wake_sampling and zone_live
+benches and as transistor-level kit cells in the power and power-down benches.
 
 | Row | Limit | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, -40 C) | Fast (ff, 1.32 V, 85 C) |
 |---|---|---|---|---|
-| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0141 | 0.0156 | 0.0477 |
-| wake, READY after PD falls (us) | < 20 | 18.14 | 19.14 | 18.14 |
-| ready_unsettled_us | 0 | 0 | 0 | 0 |
+| held_error, every hold of the macro bench (mV) | < 0.25 | 0.0141 | 0.0156 | 0.0570 |
+| wake with SAMPLE running, READY in a hold / in a track phase (us) | < 20 | 30.21 / 35.21 (missed) | 19.14 / 19.14 | 18.14 / 18.14 |
+| ready_unsettled_us with SAMPLE running, same two phases | 0 | 3.90 / 3.97 (missed) | 0 / 0 | 0 / 0 |
 | zone at READY (0 cold, 2 hot) | | 2 (mid expected) | 0 | 2 |
-| power, one sampling period from 26 us (uW) | < 10 at typical | 5.10 | not run | 9.39 (stretch < 15) |
+| power, one sampling period from 26 us (uW) | < 10 at typical | 5.12 | not run | 9.42 (stretch < 15) |
 | dumps of the idle bias legs over that window (uA) | | 1.22 (zone changing) | not run | 0.003 |
 | powerdown_current at 85 C (uA) | < 0.5 | 0.040 | 0.0067 | 0.219 |
 | noise, estimate from .noise plus kT/C (uV) | < 150 | 124.4 | 104.8 | 143.6 |
@@ -45,6 +45,16 @@ transistor-level kit cells in the power and power-down benches.
 | zone_edges, worst of six cases (mV) | < 0.25 | 0.0285 | 0.0284 | 0.1126 |
 | zone_live at 0 C / -40 C (mV) | < 0.25 | 0.0038 / 0.0236 | 0.0067 / 0.0158 | 0.0018 / 0.0246 |
 | zone_wake, end against a fresh operating point, VCTAT / VDET (mV) | < 1 | 0.035 / 0.005 | 18.7 / 15.5 | 0.0002 / 0.0003 |
+
+The wake figures come from the wake_sampling testbench: the whole macro woken with SAMPLE
+at 100 kS/s from before the release and VIN at 0.3 V, with VOUT compared at every
+instant with its value at the same SAMPLE phase in a sampling period 23 us or more after
+READY. The wake-up parks the unused bias legs eight cycles before READY, so no leg
+moves after READY at slow and fast and VOUT stays within 0.006 mV there. At typical the
+zone at READY is hot, and the move to mid after READY moves VOUT by up to 6.9 mV, so
+that row stays open (wake_sampling_typical in `signoff/pending`). The macro testbench,
+which holds SAMPLE high over the wake-up, gives the locked wake row 18.14, 19.14 and
+18.14 us with ready_unsettled_us 0 at the three corners.
 
 The criteria after a one-point trim at 27 C and 1.2 V (limit 8 C), low / high, on the
 extracted core: typical 3.79 / 2.05 C, slow 2.66 / 4.80 C, fast 6.63 / 2.53 C, skew_sf
@@ -64,8 +74,9 @@ slow the wake-up leaves VCTAT and VDET 19 and 16 mV under their operating points
 `doc/failures.rst`). The typical power window therefore still holds the move from the
 hot to the mid zone, with the idle legs running into their dumps while it is
 debounced; in a settled zone (fast) the dumps draw 0.003 uA. Wall time of each bench in
-that run, summed over its runs with four at once: criteria 37 minutes (115 runs),
-power 33, zone_live 24, macro 17, power-down 5, zone_edges 4, the rest under 2.
+that run, summed over its runs with four at once: criteria 41 minutes (115 runs),
+power 36, zone_live 27, wake_sampling 19, macro 17, power-down 4, zone_edges 4, the
+rest under 2.
 
 The off-corner crossings (`make crossings`, `doc/crossings.rst`) and the output-stage
 strength runs (`make output-stage`, `doc/output_stage.rst`) were made on the circuits
