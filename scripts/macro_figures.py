@@ -354,18 +354,17 @@ def main(argv):
     mode.add_argument("--sampling", action="store_true", help="wake-up with SAMPLE running (wake_sampling testbench)")
     parser.add_argument("waves", nargs="?")
     args = parser.parse_args(argv[1:])
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    default = "zone_live_waves.txt" if args.live else "wake_sampling_waves.txt" if args.sampling else "macro_waves.txt"
-    path = args.waves or os.path.join(folder, default)
+    if args.live:
+        default, required, measure = "zone_live_waves.txt", LIVE_REQUIRED, live_figures
+    elif args.sampling:
+        default, required, measure = "wake_sampling_waves.txt", SAMPLING_REQUIRED, sampling_figures
+    else:
+        default, required, measure = "macro_waves.txt", REQUIRED, figures
+    path = args.waves or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise FigureError("SIGNOFF_VDD is not set")
-    if args.live:
-        result = live_figures(read_table(path, LIVE_REQUIRED), vdd)
-    elif args.sampling:
-        result = sampling_figures(read_table(path, SAMPLING_REQUIRED), vdd)
-    else:
-        result = figures(read_table(path), vdd)
+    result = measure(read_table(path, required), vdd)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -324,20 +324,6 @@ def test_live_truncated_run_fails():
         mf.live_figures({name: values[keep] for name, values in table.items()}, VDD)
 
 
-@pytest.mark.parametrize("mode", ["live", "sampling"])
-def test_live_and_sampling_missing_column_fails(tmp_path, mode):
-    table, column, required = {
-        "live": (synthetic_live, "v(test1)", mf.LIVE_REQUIRED),
-        "sampling": (synthetic_sampling, "v(xdut.c_dump)", mf.SAMPLING_REQUIRED),
-    }[mode]
-    table = table()
-    del table[column]
-    path = tmp_path / "waves.txt"
-    write(table, path)
-    with pytest.raises(mf.FigureError):
-        mf.read_table(str(path), required)
-
-
 def test_live_round_trip_through_command_line(tmp_path, monkeypatch, capsys):
     path = tmp_path / "zone_live_waves.txt"
     write(synthetic_live(errors={2: -0.2e-3}), path)
@@ -452,3 +438,16 @@ def test_sampling_round_trip_through_command_line(tmp_path, monkeypatch, capsys)
     mf.main(["macro_figures.py", "--sampling", str(path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["wake_us"]) == pytest.approx(20.04, abs=0.02)
+
+
+@pytest.mark.parametrize("make, column, required", [
+    (synthetic_live, "v(test1)", mf.LIVE_REQUIRED),
+    (synthetic_sampling, "v(xdut.c_dump)", mf.SAMPLING_REQUIRED),
+])
+def test_live_and_sampling_missing_column_fails(tmp_path, make, column, required):
+    table = make()
+    del table[column]
+    path = tmp_path / "waves.txt"
+    write(table, path)
+    with pytest.raises(mf.FigureError):
+        mf.read_table(str(path), required)
