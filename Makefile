@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all layout extracted layout-png antenna test check clean crossings output-stage
+.PHONY: all layout extracted layout-png antenna test check clean crossings output-stage trim-search
 
 CONTROLLER := build/kayak_ctrl.spice build/kayak_ctrl_edge.spice build/kayak_ctrl_cosim.spice build/kayak_ctrl_core_cosim.so
 
@@ -116,6 +116,15 @@ OUTPUT_STAGE_RUNS ?= build/output_stage
 
 output-stage:
 	$(PYTHON) scripts/output_stage.py --jobs 2 --folder $(OUTPUT_STAGE_RUNS)
+
+# The one-point trim search as made on the chip, code by code in a transient at 27 C and 1.2 V,
+# both criteria at the typical, slow and fast processes, once and outside CI; the figures are
+# typed into doc/zone_core.rst.
+TRIM_SEARCH_RUNS ?= build/trim_search
+
+trim-search: extracted
+	signoff sim benches/trim_search.toml trim_search --corner typical,slow,fast --at temp=27 \
+	  --at vdd=1.2 --at crit=1,2 -j 2 --out $(TRIM_SEARCH_RUNS)
 
 clean:
 	rm -rf build/kayak_ctrl* build/kh_zone_table.tcl build/kh_zone.magic.log build/layout build/antenna build/extracted build/kh_zone_extracted.spice

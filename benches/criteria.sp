@@ -197,8 +197,9 @@ end
 
 * SEARCHES
 * Criterion 1 is the low one (TEST_LO, WARM), 2 the high one (TEST_HI, HOT). A search keeps the first
-* code position that drops the output at 27 C, as the stepwise search on the chip finds it, and ends
-* when it holds two neighbouring positions, the upper one low and the lower one high. A position is
+* code position that drops the output at 27 C, the rule of the stepwise search on the chip (whose
+* transient, benches/trim_search.sp, finds one code lower in three of six cases, doc/zone_core.rst),
+* and ends when it holds two neighbouring positions, the upper one low and the lower one high. A position is
 * tried with a dc sweep of temperature in 0.5 C steps from 67 C, above the trips it looks for, to
 * 7 C, and is read at 27 C. Operating points taken at 27 C next to the flip code needed ngspice's
 * transient fallback at skew_fs, sweeps in 2 or 4 C steps stopped at a flip or landed on false

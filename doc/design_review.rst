@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed by reading before any circuit was drawn, and a second reading
 added the cases R1 to R4. A review of the corners build, which read the build and ran it
-again, added findings 25 to 34, and a wake-up run with SAMPLE running added finding 35. Each line gives the failing case, its severity, what the
+again, added findings 25 to 34, a wake-up run with SAMPLE running added finding 35, and the documents for a user added finding 36. Each line gives the failing case, its severity, what the
 design does about it and the test or run that covers it. A covering test marked
 "not built yet" stands in ``signoff/pending`` until it exists.
 
@@ -259,3 +259,8 @@ design does about it and the test or run that covers it. A covering test marked
      - major
      - The wake-up parks with its confirmed zone, eight cycles before READY.
      - ``wake_sampling`` rows (met at slow and fast; typical open with zone_at_ready).
+   * - 36
+     - Clock, trim procedure and power-up were not documented; a search stepped downward or read early, or a supply ramp with PD low, misses the rows.
+     - minor
+     - README, Pins and operation.
+     - ``make trim-search`` (outside CI).

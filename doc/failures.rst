@@ -153,6 +153,14 @@ Macro operating point at ss/-40 C (open)
    same shunt moves the trim search (next section), and a full run of all three
    corners with it was not made, so it was not kept.
 
+Comparison in a control-section let taken as a redirection (fixed)
+   The first trim_search testbench set the sign bit with ``let ... = supply*(k < 14.5)``.
+   ngspice took ``<`` in the let line as input redirection, dropped the line without an
+   error and left the bit at the vector's initial value of several volts, so the code
+   never turned positive and the searches at slow ended at +10 and +13 instead of +1 and
+   +7. Fix: ``lt`` and ``gt`` in every comparison of the testbench's control section, and
+   a test that decodes the code lines at every position (``tests/test_trim_search.py``).
+
 Zone core
 ---------
 

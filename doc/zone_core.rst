@@ -124,6 +124,39 @@ error for all their emitters (kh_ctat), which overstates this spread. Widening t
 adds always-on segments and gate load on VCTAT, which the wake-up at slow has to carry
 (doc/failures.rst).
 
+Search on the chip
+------------------
+
+The criteria testbench finds each code with dc sweeps, the stage outputs held. The
+trim_search testbench (``benches/trim_search.sp``, ``make trim-search``) makes the search
+of the README as the chip sees it: kh_bias and the extracted zone core at 27 C and 1.2 V,
+PD low, the legs at mid, the search's test line raised at 5 us with the code at -15, and
+the code stepped up by one every 200 us through 10 kOhm. Each code is read on WARM or HOT
+3 us before the next step, standing for the two synchroniser cycles, and the first code
+that reads low is kept. Figures of the runs of 2026-12-24 with the command of ``make
+trim-search`` (extracted core, schematic bias):
+
+==============================================  ============  ===========  ===========
+Figure                                          typical       slow         fast
+==============================================  ============  ===========  ===========
+Code found, low / high                          -4 / -2       1 / 7        -1 / -2
+Criteria testbench, low / high                  -3 / -2       1 / 7        0 / -1
+Fall after the step to the code found (us)      107.6 / 34.0  23.5 / 48.5  42.4 / 44.1
+HOT high after TEST_HI is set at -15 (us)       85.3          45.5         78.6
+==============================================  ============  ===========  ===========
+
+No output read high again after the code found. WARM reads high from the start in the
+low search, since the part at 27 C is warmer than the low criterion; in the high search
+HOT first rises as VCTAT falls through the chains' 13 pF, fed by three CTAT units, by
+about n UT ln(14/3), some 40 mV. Where the search differs from the criteria testbench it
+finds one code lower, and at typical the low output then fell only 107.6 us after the
+step: at that code the trip lies close to 27 C, and the free output stage of the
+transient crosses where the held dc sweeps do not. The cause has not been traced
+further. The same runs with 500 us a code (``--at wait=500u``, typical and fast) found
+the same codes. A code one lower moves the criterion about 1.1 C colder; the criteria
+rows are taken at the testbench's codes, those of the clean-clone CI run of 2026-12-24
+at 01ef70a.
+
 Output stage
 ------------
 

@@ -100,6 +100,63 @@ The OTA bias is 2, 4 or 12 x IREF into the OTA (hot, mid, cold), IREF being the 
 reference current, 100 nA at 27 C. The benches model it as
 IREF(T) = 100 nA x exp(1581 K x (1/300.15 K - 1/T)) from a source outside the supply.
 
+## Pins and operation
+
+| Pin | Use |
+|---|---|
+| VDD, VSS | 1.2 V (1.08 to 1.32 V) for the analog blocks |
+| VDDD | the controller's supply, at the level of VDD; a pin of its own so that its current can be measured apart |
+| VIN | 0.1 to 0.5 V from a 10 kOhm source |
+| VOUT | the held value into the SAR's 2 pF DAC; pulled to VSS in power-down |
+| IREF | the chip's reference current, sunk by the macro, 100 nA at 27 C with the law above |
+| CLK | the SAR's 1 MHz clock |
+| SAMPLE | high for the 2.5 us acquisition at 100 kS/s, asynchronous to CLK |
+| PD | high powers every block down, stops the clock and resets the controller |
+| TRIM_LO[4:0], TRIM_HI[4:0] | criterion trims in sign and magnitude: bit 4 high for a negative code, bits 3 to 0 the magnitude; -15 puts the criterion coldest, +15 warmest, 0 leaves it untrimmed |
+| TRIM_TEST[1:0] | 00 operation, 01 low-criterion search, 10 high-criterion search (11 acts as 00) |
+| READY | high once the zone is set and VOUT has settled (not yet at typical with SAMPLE running through the wake-up: wake_sampling_typical in `signoff/pending`) |
+| ZONE[1:0] | 0 cold, 1 mid, 2 hot; in a search mode ZONE[1] is HOT and ZONE[0] is WARM, each through two flip-flops and not debounced, and the bias stays at mid |
+
+**Clock.** CLK is the SAR's 1 MHz clock. The controller counts its wake-up and its zone
+moves in CLK cycles, so its timing holds at 1 MHz; no other frequency has been simulated.
+READY rises on the 19th rising CLK edge after PD falls, 18 to 19 us later, when the
+detector's first two readings agree, and one cycle later for each reading that differs
+from the one before. The macro testbench gave 18.14, 19.14 and 18.14 us at typical, slow
+and fast (Results). An edge that comes before the controller's reset release, some 40 ns
+after PD falls at typical (`circuits/kayak_ctrl_rail.spice`), is not counted. A slower
+clock delays READY past the 20 us of the wake row. CLK keeps running while PD is low: the
+zone is read and debounced on its edges, and a new zone is applied on the second edge
+after the synchronised SAMPLE fall, 3 to 4 us into a hold, or after 16 cycles without a
+SAMPLE edge.
+
+**Trim.** The criteria rows are taken after a one-point trim of each part at 27 C and
+1.2 V, made with PD low, READY high, CLK at 1 MHz and IREF applied:
+
+1. Set TRIM_LO to -15 (11111) and TRIM_TEST to 01. Wait 200 us and read ZONE[0] (WARM).
+   While it reads high, step TRIM_LO up by one code (-14, ..., -1, 0 as 00000, +1 as
+   00001, ..., +15 as 01111), wait 200 us and read again. Keep the first code at which
+   ZONE[0] reads low.
+2. The same for the high criterion, with TRIM_TEST at 10, TRIM_HI and ZONE[1] (HOT).
+3. Set TRIM_TEST back to 00 and hold both codes on their pins.
+
+A part whose output reads low already at -15, or still high at +15, lies outside the trim
+range. The search starts at -15 and steps upward because the detector has hysteresis: so
+it ends where the falling trip passes 27 C, as the criteria testbench searches, while a
+search stepped downward from +15 ends at the rising trip, one hysteresis width (3 to 4 C,
+`doc/zone_core.rst`) away. The 200 us cover the detector and the two synchroniser cycles:
+in a transient of this search on the extracted core (`make trim-search`, typical, slow
+and fast at 27 C and 1.2 V) HOT rose at most 85 us after TEST_HI was set, and the output
+fell at most 108 us after the step to the code found. The output falls slowly where a
+trip lies close to 27 C, so a shorter wait can end the search one code higher. That
+transient found one code lower (about 1.1 C colder) than the criteria testbench, whose
+codes the criteria rows are taken at, in three of its six searches (`doc/zone_core.rst`).
+
+**Power-up.** Hold PD high until VDD and VDDD are up. The controller's registers are
+reset only while PD is high: its reset-release cell is cleared by PD, and with PD low
+during a supply ramp RESET_N rises with the switched rail, so the registers start in
+whatever state the ramp leaves and READY can rise before VOUT is valid. This follows from
+the cell's circuit (`circuits/kayak_ctrl_rail.spice`); no supply-ramp run is recorded.
+
 ## Simulation settings
 
 Every deck runs with `method=gear reltol=1e-4 itl4=100 itl3=20 chgtol=1e-16`. The
