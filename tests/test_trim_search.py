@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "trim_search.sp"
 WAIT = 200e-6
 START = 5e-6
+SUPPLY = 1.2
 SIDES = ("L", "H")
 
 
@@ -32,7 +33,7 @@ def run(tmp_path, crit, output):
     points = " ".join(f"{time:.9g} {value}" for time, value in output)
     waves = tmp_path / "waves.txt"
     columns = " ".join(f"v({side}s{bit})" for side in SIDES for bit in range(4, -1, -1))
-    deck = (f"trim search readings on a synthetic output\n.param crit={crit} wait=200u vdd=1.2\n"
+    deck = (f"trim search readings on a synthetic output\n.param crit={crit} wait={WAIT} vdd={SUPPLY}\n"
             ".csparam crit_v={crit}\n.csparam wait_s={wait}\n.csparam supply={vdd}\n"
             f"{sources}\nVOUT OUT2 0 PWL({points})\nROUT OUT2 0 1k\n"
             f"{control()}wrdata {waves} {columns}\n.endc\n.end\n")
@@ -50,8 +51,8 @@ def run(tmp_path, crit, output):
 def code_at(data, column, time):
     """Sign-magnitude code on the five lines of one side at a time."""
     bits = [np.interp(time, data[:, 0], data[:, 2 * (column + i) + 1]) for i in range(5)]
-    assert all(min(abs(bit), abs(bit - 1.2)) < 1e-6 for bit in bits)
-    high = [bit > 0.6 for bit in bits]
+    assert all(min(abs(bit), abs(bit - SUPPLY)) < 1e-6 for bit in bits)
+    high = [bit > SUPPLY / 2 for bit in bits]
     magnitude = 8 * high[1] + 4 * high[2] + 2 * high[3] + high[4]
     return -magnitude if high[0] else magnitude
 
